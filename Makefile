@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FUNCTION_LOG := build/signoff/iqvga.sim.function/spec/function/tt/post.log
 
-.PHONY: setup sim check test signoff sizing clean
+.PHONY: setup sim check test layout plot signoff sizing clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -15,12 +15,19 @@ sim: setup
 	$(SIGNOFF) sim signoff/iqvga.toml function --corner tt
 	@grep -A5 '^code ' $(FUNCTION_LOG)
 
-check: test signoff
+check: test layout signoff
 
 test: setup
 	$(PYTHON) -m pytest -q
 
-signoff: setup
+# drawn gain array, with its I-Q strap report
+layout: setup
+	$(PYTHON) layout/gain_array.py
+
+plot: layout
+	$(PYTHON) layout/plot_gain_array.py
+
+signoff: setup layout
 	@echo "== open items (signoff/pending)"
 	@grep -v '^#' signoff/pending
 	@for config in $(CONFIGS); do \
