@@ -1,7 +1,7 @@
 cmfb: common-mode loop gain of each channel by Tian's method
-* The IP is built here from its cells, because the loop is broken on the centre-tap net between
-* gain_array and load_cmfb, which is the OTA input. The loop is a single loop, so its return ratio
-* is the same at this break as at the OTA output inside load_cmfb.
+* The loop is broken between each centre tap and its OTA input. It is a single loop, so its
+* return ratio is the same at this break as at the OTA output inside load_cmfb.
+.include netlist/iqvga.spice
 .include bench/pins.spice
 
 vsup vdd 0 {vdd}
@@ -13,20 +13,8 @@ rs_in scm inn_i 50
 rs_qp scm inp_q 50
 rs_qn scm inn_q 50
 
-* the IP, as in netlist/iqvga.spice, with cm_i and cm_q split for the probes
-xpins t1 t2 t3 t4 g1 g2 g3 g4 vdd 0 pin_buffer
-xbias vbn vbf vbo vcmref vdd 0 bias
-xarray inp_i inn_i inp_q inn_q dp_i dn_i tap_i dp_q dn_q tap_q g1 g2 g3 g4 vbn vdd 0 gain_array
-xload_i dp_i dn_i ota_i vcmref vbo vdd 0 load_cmfb
-xload_q dp_q dn_q ota_q vcmref vbo vdd 0 load_cmfb
-xfol_i dp_i dn_i outp_i outn_i vbf vdd 0 follower
-xfol_q dp_q dn_q outp_q outn_q vbf vdd 0 follower
-cw_dp_i dp_i 0 15f
-cw_dn_i dn_i 0 15f
-cw_dp_q dp_q 0 15f
-cw_dn_q dn_q 0 15f
-cw_cm_i tap_i 0 10f
-cw_cm_q tap_q 0 10f
+* the IP with each centre tap kept apart from its CMFB input for the probes
+xcore vdd 0 inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q t1 t2 t3 t4 tap_i ota_i tap_q ota_q iqvga_core
 
 * mixer load
 cl_ip outp_i 0 300f
@@ -77,9 +65,9 @@ end
 
 * OTA output devices at the operating point
 op
-let ota_n = abs(@m.xload_i.xmo2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xload_i.xmo2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let ota_p = abs(@m.xload_i.xmo4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xload_i.xmo4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-print @m.xload_i.xmo2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xload_i.xmo2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xload_i.xmo4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xload_i.xmo4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let ota_n = abs(@m.xcore.xload_i.xmo2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xload_i.xmo2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let ota_p = abs(@m.xcore.xload_i.xmo4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xload_i.xmo4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+print @m.xcore.xload_i.xmo2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xload_i.xmo2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xload_i.xmo4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xload_i.xmo4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let ota_margin_v = min(ota_n, ota_p)
 print ota_margin_v
 .endc

@@ -25,14 +25,20 @@ set wr_vecnames
 tran 0.25n 7.2u 0 0.25n uic
 
 * headroom of the loads and of the tail and follower sinks
-let load_vsd_pi = v(vdd) - v(xdut.dp_i)
-let load_vsd_ni = v(vdd) - v(xdut.dn_i)
-let load_vsd_pq = v(vdd) - v(xdut.dp_q)
-let load_vsd_nq = v(vdd) - v(xdut.dn_q)
-let sink_vds_tail_pi = v(xdut.xarray.xcore_i.sp)
-let sink_vds_tail_ni = v(xdut.xarray.xcore_i.sn)
-let sink_vds_tail_pq = v(xdut.xarray.xcore_q.sp)
-let sink_vds_tail_nq = v(xdut.xarray.xcore_q.sn)
+* Once the array is extracted, signoff renames a path that starts at xarray (xcore_i.sp becomes
+* xcore_i_sp), so the array's part of each tail path is held in a variable of its own.
+set tail_pi = xarray.xcore_i.sp
+set tail_ni = xarray.xcore_i.sn
+set tail_pq = xarray.xcore_q.sp
+set tail_nq = xarray.xcore_q.sn
+let load_vsd_pi = v(vdd) - v(xdut.xcore.dp_i)
+let load_vsd_ni = v(vdd) - v(xdut.xcore.dn_i)
+let load_vsd_pq = v(vdd) - v(xdut.xcore.dp_q)
+let load_vsd_nq = v(vdd) - v(xdut.xcore.dn_q)
+let sink_vds_tail_pi = v(xdut.xcore.$tail_pi)
+let sink_vds_tail_ni = v(xdut.xcore.$tail_ni)
+let sink_vds_tail_pq = v(xdut.xcore.$tail_pq)
+let sink_vds_tail_nq = v(xdut.xcore.$tail_nq)
 let sink_vds_fol_pi = v(outp_i)
 let sink_vds_fol_ni = v(outn_i)
 let sink_vds_fol_pq = v(outp_q)

@@ -8,6 +8,14 @@ vsup vdd 0 {vdd}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* Once the array is extracted, signoff renames a path that starts at xarray (xcore_i.sp becomes
+* xcore_i_sp), so the array's part of each tail path is held in a variable of its own.
+set tail_ip = xarray.xcore_i.sp
+set tail_in = xarray.xcore_i.sn
+set tail_qp = xarray.xcore_q.sp
+set tail_qn = xarray.xcore_q.sn
+
 foreach code 0 1 2 3 4
   * thermometer code: one more pin high at each step
   if $code > 0
@@ -32,18 +40,18 @@ foreach code 0 1 2 3 4
 
   * tail saturation voltage at the operating point
   op
-  let sat_ip = @m.xdut.xarray.xcore_i.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
-  let sat_in = @m.xdut.xarray.xcore_i.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
-  let sat_qp = @m.xdut.xarray.xcore_q.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
-  let sat_qn = @m.xdut.xarray.xcore_q.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
+  let sat_ip = @m.xdut.xcore.xarray.xcore_i.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
+  let sat_in = @m.xdut.xcore.xarray.xcore_i.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
+  let sat_qp = @m.xdut.xcore.xarray.xcore_q.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
+  let sat_qn = @m.xdut.xcore.xarray.xcore_q.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
   set sat = ( "$&sat_ip" "$&sat_in" "$&sat_qp" "$&sat_qn" )
 
   tran 0.2n 300n 0 0.2n
   wrdata hd3_c{$code}.dat v(outp_i) v(outn_i) v(outp_q) v(outn_q)
-  meas tran low_ip min v(xdut.xarray.xcore_i.sp) from=100n to=300n
-  meas tran low_in min v(xdut.xarray.xcore_i.sn) from=100n to=300n
-  meas tran low_qp min v(xdut.xarray.xcore_q.sp) from=100n to=300n
-  meas tran low_qn min v(xdut.xarray.xcore_q.sn) from=100n to=300n
+  meas tran low_ip min v(xdut.xcore.$tail_ip) from=100n to=300n
+  meas tran low_in min v(xdut.xcore.$tail_in) from=100n to=300n
+  meas tran low_qp min v(xdut.xcore.$tail_qp) from=100n to=300n
+  meas tran low_qn min v(xdut.xcore.$tail_qn) from=100n to=300n
   let tail_margin_v = min(low_ip - $sat[1], low_in - $sat[2])
   print tail_margin_v
   let tail_margin_v = min(low_qp - $sat[3], low_qn - $sat[4])
