@@ -16,8 +16,8 @@ foreach code 0 1 2 3 4
   end
   reset
   ac dec 50 1e6 5e9
-  let h_i = db((v(outp_i)-v(outn_i))/(v(inp_i)-v(inn_i)))
-  let h_q = db((v(outp_q)-v(outn_q))/(v(inp_q)-v(inn_q)))
+  let h_i = db((v(outp_i)-v(outn_i))/(v(sip_i)-v(sin_i)))
+  let h_q = db((v(outp_q)-v(outn_q))/(v(sip_q)-v(sin_q)))
   meas ac gain_i find h_i at=100e6
   meas ac gain_q find h_q at=100e6
   let gain_db = gain_i

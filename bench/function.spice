@@ -44,6 +44,6 @@ let sink_vds_fol_ni = v(outn_i)
 let sink_vds_fol_pq = v(outp_q)
 let sink_vds_fol_nq = v(outn_q)
 
-wrdata function.dat v(outp_i) v(outn_i) v(outp_q) v(outn_q) v(inp_i) v(inn_i) v(inp_q) v(inn_q) v(t1) v(t2) v(t3) v(t4) load_vsd_pi load_vsd_ni load_vsd_pq load_vsd_nq sink_vds_tail_pi sink_vds_tail_ni sink_vds_tail_pq sink_vds_tail_nq sink_vds_fol_pi sink_vds_fol_ni sink_vds_fol_pq sink_vds_fol_nq
+wrdata function.dat v(outp_i) v(outn_i) v(outp_q) v(outn_q) v(sip_i) v(sin_i) v(sip_q) v(sin_q) v(t1) v(t2) v(t3) v(t4) load_vsd_pi load_vsd_ni load_vsd_pq load_vsd_nq sink_vds_tail_pi sink_vds_tail_ni sink_vds_tail_pq sink_vds_tail_nq sink_vds_fol_pi sink_vds_fol_ni sink_vds_fol_pq sink_vds_fol_nq
 .endc
 .end

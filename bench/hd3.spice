@@ -22,15 +22,15 @@ foreach code 0 1 2 3 4
     alterparam c$code=1
   end
 
-  * input sized from this code's gain at 20 MHz
+  * source amplitude sized from this code's gain at 20 MHz
   * Both tones start at zero phase, so the transient starts smoothly from the operating point.
   alterparam phase_i=0
   alterparam amp_i=0
   alterparam amp_q=0
   reset
   ac lin 1 20e6 20e6
-  let mag_i = abs((v(outp_i)-v(outn_i))/(v(inp_i)-v(inn_i)))
-  let mag_q = abs((v(outp_q)-v(outn_q))/(v(inp_q)-v(inn_q)))
+  let mag_i = abs((v(outp_i)-v(outn_i))/(v(sip_i)-v(sin_i)))
+  let mag_q = abs((v(outp_q)-v(outn_q))/(v(sip_q)-v(sin_q)))
   let drive_i = 0.25/mag_i
   let drive_q = 0.25/mag_q
   set drive = ( "$&drive_i" "$&drive_q" )

@@ -15,8 +15,8 @@ foreach code 0 1 2 3 4
   alterparam cload=200f
   reset
   ac lin 1 100e6 100e6
-  let h_i = (v(outp_i)-v(outn_i))/(v(inp_i)-v(inn_i))
-  let h_q = (v(outp_q)-v(outn_q))/(v(inp_q)-v(inn_q))
+  let h_i = (v(outp_i)-v(outn_i))/(v(sip_i)-v(sin_i))
+  let h_q = (v(outp_q)-v(outn_q))/(v(sip_q)-v(sin_q))
   let mag_i = db(h_i)
   let mag_q = db(h_q)
   let ph_i = 180/pi*cph(h_i)
@@ -26,8 +26,8 @@ foreach code 0 1 2 3 4
   alterparam cload=400f
   reset
   ac lin 1 100e6 100e6
-  let h_i = (v(outp_i)-v(outn_i))/(v(inp_i)-v(inn_i))
-  let h_q = (v(outp_q)-v(outn_q))/(v(inp_q)-v(inn_q))
+  let h_i = (v(outp_i)-v(outn_i))/(v(sip_i)-v(sin_i))
+  let h_q = (v(outp_q)-v(outn_q))/(v(sip_q)-v(sin_q))
 
   * both figures as magnitudes, so a change of either sign is judged
   let gain_change_db = abs(db(h_i) - $light[1])

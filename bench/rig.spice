@@ -2,6 +2,8 @@
 .include netlist/iqvga.spice
 
 * baseband sources, 50 ohm each side at 1.05 V; I is a cosine, Q a sine
+* Benches refer every gain to the source voltage (sip - sin), not to the IP's pins, so that a
+* shunt across the pins is seen.
 * With inramp=1 the input common mode rises with the supply over tramp, as the driving DAC's
 * would, so that a power-up starts with every node at 0 V.
 .param amp_i=0 amp_q=0 ftone=20e6 cload=300f phase_i=90 inramp=0 tramp=1u

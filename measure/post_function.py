@@ -1,4 +1,4 @@
-"""Gain, image rejection, output common mode and headroom margins at each code of the function bench."""
+"""Gain, gain steps, image rejection, output common mode and headroom margins at each code of the function bench."""
 
 import argparse
 import math
@@ -60,11 +60,12 @@ def analyse(record, window, freq, settle, guard, min_periods, power_up=0.0):
     outputs = {channel: record.differential(f"v(outp_{channel})", f"v(outn_{channel})") for channel in "iq"}
     figures["irr_db"] = image_rejection(time, outputs["i"], outputs["q"], freq, start, periods).irr_db
 
+    # gain referred to the source voltage behind the 50 ohm resistors
     for channel in "iq":
-        inputs = record.differential(f"v(inp_{channel})", f"v(inn_{channel})")
-        drive = abs(phasor(time, inputs, freq, start, periods))
+        sources = record.differential(f"v(sip_{channel})", f"v(sin_{channel})")
+        drive = abs(phasor(time, sources, freq, start, periods))
         response = abs(phasor(time, outputs[channel], freq, start, periods))
-        for level, wave, side in ((drive, inputs, "input"), (response, outputs[channel], "output")):
+        for level, wave, side in ((drive, sources, "source"), (response, outputs[channel], "output")):
             if not is_tone(level, wave):
                 raise MeasureError(f"code {window.code}: no {side} tone at {freq:g} Hz on channel {channel.upper()}")
         figures[f"gain_{channel}"] = 20 * math.log10(response / drive)
@@ -111,15 +112,23 @@ def main(argv=None):
         if not record.starting_with(prefix):
             print(f"note: function.dat has no {prefix}* column", file=sys.stderr)
 
-    print("code   gain I dB  gain Q dB  irr dBc  vocm I V  vocm Q V  periods", file=sys.stderr)
+    # each step against the code below it, from the transient gains
+    for (_, below), (_, figures) in zip(results[:-1], results[1:]):
+        for channel in "iq":
+            figures[f"step_{channel}"] = figures[f"gain_{channel}"] - below[f"gain_{channel}"]
+
+    print("code   gain I dB  gain Q dB  step I dB  step Q dB  irr dBc  vocm I V  vocm Q V  periods", file=sys.stderr)
     for window, figures in results:
-        print(f"{window.code}   {figures['gain_i']:9.3f}  {figures['gain_q']:9.3f}  {figures['irr_db']:7.2f}"
+        steps = "".join(f"  {figures[f'step_{channel}']:9.3f}" if f"step_{channel}" in figures else f"  {'':9}"
+                        for channel in "iq")
+        print(f"{window.code}   {figures['gain_i']:9.3f}  {figures['gain_q']:9.3f}{steps}  {figures['irr_db']:7.2f}"
               f"  {figures['vocm_i']:8.4f}  {figures['vocm_q']:8.4f}  {figures['periods']:7d}", file=sys.stderr)
     sys.stderr.flush()
 
     for window, figures in results:
         lines = [("irr_db", figures["irr_db"]), ("gain_db", figures["gain_i"]), ("gain_db", figures["gain_q"]),
                  ("vocm_v", figures["vocm_i"]), ("vocm_v", figures["vocm_q"])]
+        lines += [("step_db", figures[f"step_{channel}"]) for channel in "iq" if f"step_{channel}" in figures]
         lines += [(name, figures[name]) for _, name in MARGINS if name in figures]
         for name, value in lines:
             print(f"{name} = {value:.6g}", flush=True)

@@ -15,7 +15,9 @@ import make_cases  # noqa: E402
 from measure.image import budget_irr_db  # noqa: E402
 
 STARTUP = ROOT / "tests" / "cases" / "startup"
-FUNCTION_NAMES = ["irr_db", "gain_db", "gain_db", "vocm_v", "vocm_v", "load_vsd_min_v", "sink_vds_min_v"]
+FIRST_CODE_NAMES = ["irr_db", "gain_db", "gain_db", "vocm_v", "vocm_v", "load_vsd_min_v", "sink_vds_min_v"]
+STEP_CODE_NAMES = FIRST_CODE_NAMES[:5] + ["step_db", "step_db"] + FIRST_CODE_NAMES[5:]
+FUNCTION_NAMES = FIRST_CODE_NAMES + STEP_CODE_NAMES * 4
 
 
 def parse(stdout):
@@ -91,13 +93,24 @@ def function_folder(tmp_path_factory):
     return folder, plan
 
 
+def by_code(figures):
+    """The printed figures split into one {name: [values]} for each code, each code starting at irr_db."""
+    codes = []
+    for name, value in figures:
+        if name == "irr_db":
+            codes.append({})
+        codes[-1].setdefault(name, []).append(value)
+    return codes
+
+
 def test_function_figures_per_code(function_folder):
     folder, plan = function_folder
     code, figures, errors = run("post_function", folder, "--freq", 20e6, "--settle", 100e-9)
     assert code == 0, errors
-    assert [name for name, _ in figures] == FUNCTION_NAMES * 5
-    for index, entry in enumerate(plan):
-        irr, gain_i, gain_q, vocm_i, vocm_q, load_vsd, sink_vds = (value for _, value in figures[7 * index:7 * index + 7])
+    assert [name for name, _ in figures] == FUNCTION_NAMES
+    for entry, values in zip(plan, by_code(figures)):
+        (irr,), (gain_i, gain_q), (vocm_i, vocm_q) = values["irr_db"], values["gain_db"], values["vocm_v"]
+        (load_vsd,), (sink_vds,) = values["load_vsd_min_v"], values["sink_vds_min_v"]
         expected_irr = budget_irr_db(entry["gain_q"] / entry["gain_i"] - 1, entry["phase_i"])
         if math.isinf(expected_irr):
             assert irr > 60, entry["code"]
@@ -110,7 +123,36 @@ def test_function_figures_per_code(function_folder):
         assert load_vsd == pytest.approx(entry["load_vsd_min"], abs=2e-3)
         assert sink_vds == pytest.approx(entry["sink_vds_min"], abs=2e-3)
     table = {line.split()[0]: line.split()[1:] for line in errors.splitlines() if line[:4] in make_cases.CODES}
-    assert float(table["1100"][2]) == pytest.approx(34.15, abs=0.1)
+    assert float(table["1100"][4]) == pytest.approx(34.15, abs=0.1)
+
+
+def test_function_steps_of_both_channels(function_folder, call):
+    folder, _ = function_folder
+    code, figures, errors = call("post_function", folder, "--settle", 100e-9)
+    assert code == 0, errors
+    steps = [values.get("step_db") for values in by_code(figures)]
+    assert steps[0] is None
+
+    # I steps by 3 dB throughout, Q is 4 % high at 1100 only
+    error = 20 * math.log10(1.04)
+    expected = [(3.0, 3.0), (3.0, 3.0 + error), (3.0, 3.0 - error), (3.0, 3.0)]
+    for found, (step_i, step_q) in zip(steps[1:], expected):
+        assert found == pytest.approx([step_i, step_q], abs=0.01)
+    assert steps[2][1] > 3.3 and steps[3][1] < 2.7
+
+
+def test_function_missing_source_column_fails(tmp_path, call):
+    make_cases.write_function_folder(tmp_path, drop=["v(sin_q)"])
+    code, figures, errors = call("post_function", tmp_path, "--settle", 100e-9)
+    assert code != 0 and not figures
+    assert "no column v(sin_q)" in errors
+
+
+def test_function_missing_output_column_fails(tmp_path, call):
+    make_cases.write_function_folder(tmp_path, drop=["v(outp_i)"])
+    code, figures, errors = call("post_function", tmp_path, "--settle", 100e-9)
+    assert code != 0 and not figures
+    assert "no column v(outp_i)" in errors
 
 
 def test_function_q_gain_error_fails_the_row(function_folder, call):
@@ -147,7 +189,7 @@ def test_function_without_margin_columns(tmp_path, call):
     make_cases.write_function_folder(tmp_path, drop=names)
     code, figures, errors = call("post_function", tmp_path, "--settle", 100e-9)
     assert code == 0, errors
-    assert [name for name, _ in figures] == FUNCTION_NAMES[:5] * 5
+    assert [name for name, _ in figures] == [name for name in FUNCTION_NAMES if not name.endswith("_min_v")]
     assert "no load_vsd* column" in errors
 
 

@@ -71,7 +71,7 @@ def write_hd3_folder(folder, periods=12, short_code=None, short_periods=6):
 CODES = ("0000", "1000", "1100", "1110", "1111")
 EDGE = 0.5e-9
 PIN_HIGH = 1.8
-INPUT_AMPLITUDE = 0.1
+SOURCE_AMPLITUDE = 0.1
 BASE_GAIN = 0.9
 LAG = 2 * math.pi * FREQ * 0.25e-9
 
@@ -126,11 +126,11 @@ def function_record(codes=CODES, window=400e-9, first_window=500e-9, freq=FREQ, 
     columns["time"] = time
     drive = {"i": np.cos(omega * time), "q": np.sin(omega * time)}
     for channel in "iq":
-        columns[f"v(inp_{channel})"] = 1.05 + INPUT_AMPLITUDE / 2 * drive[channel]
-        columns[f"v(inn_{channel})"] = 1.05 - INPUT_AMPLITUDE / 2 * drive[channel]
+        columns[f"v(sip_{channel})"] = 1.05 + SOURCE_AMPLITUDE / 2 * drive[channel]
+        columns[f"v(sin_{channel})"] = 1.05 - SOURCE_AMPLITUDE / 2 * drive[channel]
     output = {
-        "i": per_code("gain_i") * INPUT_AMPLITUDE * np.cos(omega * time - LAG + per_code("phase_i")),
-        "q": per_code("gain_q") * INPUT_AMPLITUDE * np.sin(omega * time - LAG),
+        "i": per_code("gain_i") * SOURCE_AMPLITUDE * np.cos(omega * time - LAG + per_code("phase_i")),
+        "q": per_code("gain_q") * SOURCE_AMPLITUDE * np.sin(omega * time - LAG),
     }
     if silent:
         output[silent] = np.zeros(time.size)
