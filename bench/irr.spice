@@ -13,11 +13,19 @@ foreach code 0 1 2 3 4
   end
   reset
   ac lin 1 100e6 100e6
-  let h_i = (v(outp_i)-v(outn_i))/(v(inp_i)-v(inn_i))
-  let h_q = (v(outp_q)-v(outn_q))/(v(inp_q)-v(inn_q))
+
+  * gains referred to the sources behind the 50 ohm resistors
+  let h_i = (v(outp_i)-v(outn_i))/(v(sip_i)-v(sin_i))
+  let h_q = (v(outp_q)-v(outn_q))/(v(sip_q)-v(sin_q))
   let ratio = h_q/h_i
   let irr_db = db((1+ratio)/(1-ratio))
   print irr_db
+
+  * Both channels get the same drive here, so the phase of h_q/h_i is the phase error itself.
+  let amp_error_db = db(ratio)
+  let phase_error_deg = 180/pi*cph(ratio)
+  print amp_error_db
+  print phase_error_deg
 end
 .endc
 .end
