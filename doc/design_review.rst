@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete failing cases through it by hand. A second review of the plan added one case on the
-start-up figure (S1 below). The table keeps each finding, the fix that went into the design, and
-the test or run that covers it, with its result. Results are from ``signoff run
+start-up figure (S1 below). A later review of the drawn gain array and the gain trim added T1 to
+T5. The table keeps each finding, the fix that went into the design, and the test or run that
+covers it, with its result. The gain trim is not built yet, so T1, T2 and T5 name the runs that
+will cover them and have no result. Results are from ``signoff run
 signoff/iqvga.toml`` on the schematic (five corners, 30 mismatch samples for the irr row), from
 ``sizing/size.py`` and ``sizing/follower_ac.py``, and from ``pytest``, as named in each row.
 
@@ -51,7 +53,7 @@ signoff/iqvga.toml`` on the schematic (five corners, 30 mismatch samples for the
      - medium
      - Z_t is a term of the gain plan in ``sizing/size.py``, which prints it per corner.
      - ac step_db at every corner: first step 2.75 (ss_hot) to 3.05 dB (ff_cold). Note that
-       |Z_t|/(R_S0/2) is 3.6 to 5.6, short of the plan's 10, because of the tail's drain
+       ``|Z_t|/(R_S0/2)`` is 3.6 to 5.6, short of the plan's 10, because of the tail's drain
        capacitance. The steps still hold, since Z_t is solved into the segments.
    * - R6
      - Segments solved without body effect and load output resistance give steps up to
@@ -100,3 +102,54 @@ signoff/iqvga.toml`` on the schematic (five corners, 30 mismatch samples for the
        whole record after the ramp, which fails the row, and a reference below the floor fails
        the run). The planted fault ``no_startup_injector`` removes the injector, and the
        startup row then fails at ss_cold with 20 us. startup at every corner as above.
+   * - T1
+     - An nfet_01v8 trim switch at the 1.05 V input common mode has VSB = 1.05 V and a threshold
+       of 0.90 V (tt) to 1.00 V (ss_cold). It is barely on at tt, where the six bits span 0.2 %
+       instead of 6 %, and off at both slow corners.
+     - high
+     - Each trim switch is a pfet_01v8_lvt in its own n-well tied to the midpoint, on with its
+       gate at 0 V (VSG = 1.05 V with no body effect).
+     - Not built yet, because the gain trim is later work. A sizing run of Ron/R per bit at the
+       midpoint's bias at every corner will cover it, and the trim search bench at ss_cold.
+   * - T2
+     - Each gain step has its own degeneration units, so one trim code for every step leaves
+       about 47 to 50 dBc at the worst sample.
+     - medium
+     - trim_sar keeps one code per gain step, selected by the gain pins, and each step is
+       calibrated on its own.
+     - Not built yet. The trim search bench will print the image rejection of every step at its
+       own code.
+   * - T3
+     - The extraction is capacitance only, so strap resistance never reaches a row. At +12 dB,
+       1.4 ohm of I-Q difference in one degeneration half spends the whole 0.05 dB systematic
+       budget, and 10 to 20 ohm common to both halves lowers the top step by 0.1 to 0.2 dB.
+     - medium
+     - Wide straps for sp, sn and the midpoints, mirrored between I and Q with the pair and tail
+       groups included. The layout script prints the I-Q difference of each strap from its
+       drawn squares and contacts.
+     - The layout script's strap report (I-Q difference within 0.2 ohm), and the top step in
+       the ac bench with the array extracted: to be filled from the extracted run. The row
+       irr_systematic (at least 49 dBc, nominal run, every corner and code) holds the
+       systematic part once the array is extracted. On the schematic I and Q are one netlist,
+       so it is met by construction: 183 dBc worst at tt and 226 dBc at ss_hot, numerical noise
+       (``signoff sim signoff/iqvga.toml irr`` at tt and ss_hot, 2026-12-20).
+   * - T4
+     - A shunt across the IP's pins scales the pin voltage and the output alike, so a figure
+       divided by the pin voltage is the same for every trim code.
+     - medium
+     - irr, ac, load and hd3, and the function bench's post script, divide by the source
+       voltage behind the 50 ohm resistors (sip - sin in ``bench/rig.spice``).
+     - The benches as changed, each run against the pin-referred version with ``signoff sim
+       signoff/iqvga.toml BENCH`` at tt and ss_hot on 2026-12-20. Gain at 100 MHz moved by
+       0.015 dB at most (+12 dB at ss_hot, 11.163 to 11.148 dB), steps by 0.007 dB at most,
+       and the irr samples (3 per corner) by 0.13 dB at most. The bandwidth at +12 dB fell
+       from 499 to 480 MHz at tt and from 402 to 391 MHz at ss_hot, because it now includes
+       the 50 ohm sources against the input capacitance. The trim search at a known shunt
+       step, which must show its size and sign, waits for the trim.
+   * - T5
+     - A trim search that sweeps all 64 codes at each of five steps is 320 AC points a run, 2.7
+       to 4 CPU-hours over 150 runs.
+     - low
+     - The trim search bench applies the logic's decisions in turn, about six trial points a
+       step and 35 a run, in one ngspice process per run.
+     - Not built yet. The CI time of the landing that adds the trim search will cover it.
