@@ -4,13 +4,13 @@
 xcore vdd vss inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q t1 t2 t3 t4 cm_i cm_i cm_q cm_q iqvga_core
 .ends iqvga
 
-* Centre taps (tap_i, tap_q, on the array) and CMFB inputs (ota_i, ota_q) are separate ports,
+* Centre taps (cm_i, cm_q, on the array) and CMFB inputs (ota_i, ota_q) are separate ports,
 * so that the cmfb bench can break each common-mode loop between them.
-.subckt iqvga_core vdd vss inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q t1 t2 t3 t4 tap_i ota_i tap_q ota_q
+.subckt iqvga_core vdd vss inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q t1 t2 t3 t4 cm_i ota_i cm_q ota_q
 
 xpins t1 t2 t3 t4 g1 g2 g3 g4 vdd vss pin_buffer
 xbias vbn vbf vbo vcmref vdd vss bias
-xarray inp_i inn_i inp_q inn_q dp_i dn_i tap_i dp_q dn_q tap_q g1 g2 g3 g4 vbn vdd vss gain_array
+xarray inp_i inn_i inp_q inn_q dp_i dn_i cm_i dp_q dn_q cm_q g1 g2 g3 g4 vbn vdd vss gain_array
 xload_i dp_i dn_i ota_i vcmref vbo vdd vss load_cmfb
 xload_q dp_q dn_q ota_q vcmref vbo vdd vss load_cmfb
 xfol_i dp_i dn_i outp_i outn_i vbf vdd vss follower
@@ -31,8 +31,8 @@ cw_dp_i dp_i vss 15f
 cw_dn_i dn_i vss 15f
 cw_dp_q dp_q vss 15f
 cw_dn_q dn_q vss 15f
-cw_cm_i tap_i vss 10f
-cw_cm_q tap_q vss 10f
+cw_cm_i cm_i vss 10f
+cw_cm_q cm_q vss 10f
 * inputs and outputs to their pads or neighbours
 cw_inp_i inp_i vss 20f
 cw_inn_i inn_i vss 20f
