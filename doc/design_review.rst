@@ -131,8 +131,8 @@ signoff/iqvga.toml`` on the schematic (five corners, 30 mismatch samples for the
        the ac bench with the array extracted: to be filled from the extracted run. The row
        irr_systematic (at least 49 dBc, nominal run, every corner and code) holds the
        systematic part once the array is extracted. On the schematic I and Q are one netlist,
-       so it is met by construction: 183 dBc worst at tt and 226 dBc at ss_hot, numerical noise
-       (``signoff sim signoff/iqvga.toml irr`` at tt and ss_hot, 2026-12-20).
+       so it is met by construction: 161 dBc worst (ss_cold), numerical noise (``signoff sim
+       signoff/iqvga.toml irr`` at each of the five corners, 2026-12-20).
    * - T4
      - A shunt across the IP's pins scales the pin voltage and the output alike, so a figure
        divided by the pin voltage is the same for every trim code.
