@@ -118,7 +118,7 @@ JOINT_GAP = 0.6
 TRACK_SPACE = 0.3
 CHANNEL_MARGIN = 0.5
 WIDE = 1.5
-NARROW = 0.8
+NARROW = 0.5
 
 
 def critical(net):
@@ -140,7 +140,7 @@ def channel_columns():
     load, legs, dlegs = [], [], []
     for side in ("dp", "dn"):
         for index in range(LOAD_DLEGS // 2):
-            load.append([(side, "j1"), ("j1", "j2"), ("j2", "j3"), ("j3", "cm")])
+            load.append([("cm", "j1"), ("j1", "j2"), ("j2", "j3"), ("j3", side)])
     for segment, (leg_count, dleg_count) in SEGMENTS.items():
         ma, mb = f"ma{segment}", f"mb{segment}"
         for index in range(leg_count // 2):
@@ -248,6 +248,21 @@ def net_key(net):
     return NET_ORDER.index(base), channel
 
 
+def side_order(nets):
+    """I's tracks, a vss shield, then Q's in reverse order.
+
+    Each side then reads the same from either end with I and Q exchanged, so the reflection
+    about the array's horizontal axis, which maps I's columns onto Q's, also maps every I track
+    onto its Q twin, neighbours included. The shield keeps I and Q tracks from coupling.
+    """
+    if not nets:
+        return []
+    own = sorted((net for net in nets if net.endswith("_i")), key=net_key)
+    twins = [net[:-2] + "_q" for net in reversed(own)]
+    assert set(own + twins) | {"vss"} == set(nets) | {"vss"}, nets
+    return own + ["vss"] + twins
+
+
 class Array:
     """The unit array with its channel tracks; coordinates of every track kept for the buses."""
 
@@ -261,8 +276,8 @@ class Array:
         self.vias = []          # (net, level, cuts)
         gaps = []
         for row in range(len(self.rows) - 1):
-            upper = sorted({bottom for top, bottom in self.rows[row] if not is_joint(bottom)}, key=net_key)
-            lower = sorted({top for top, bottom in self.rows[row + 1] if not is_joint(top)}, key=net_key)
+            upper = side_order({bottom for top, bottom in self.rows[row] if not is_joint(bottom)})
+            lower = side_order({top for top, bottom in self.rows[row + 1] if not is_joint(top)})
             gaps.append((upper, lower))
 
         # rows from the top down, then shift everything so that y0 is the bottom
@@ -388,7 +403,10 @@ def draw_ring(cell, x1, y1, x2, y2):
 def draw_buses(cell, array, buses, reach):
     """Each bus from the lowest to the highest point it must meet; reach adds points outside the array."""
     for net, (x1, x2) in buses.items():
-        ys = [y for y1, y2 in array.tracks.get(net, []) for y in (y1, y2)] + reach.get(net, [])
+        # I's and Q's buses of a net span the same height, so that they stay twins
+        base = net[:-2]
+        ys = [y for twin in (base + "_i", base + "_q") for y1, y2 in array.tracks.get(twin, []) for y in (y1, y2)]
+        ys += reach.get(base + "_i", []) + reach.get(base + "_q", [])
         box(cell, MET3, x1, min(ys), x2, max(ys))
         array.straps.append((net, MET3, x1, min(ys), x2, max(ys)))
 

@@ -16,12 +16,8 @@ xload_q dp_q dn_q ota_q vcmref vbo vdd vss load_cmfb
 xfol_i dp_i dn_i outp_i outn_i vbf vdd vss follower
 xfol_q dp_q dn_q outp_q outn_q vbf vdd vss follower
 
-* estimated wire loads until the layout replaces them
-* gate lines run the length of the array, 150 to 250 um of metal 2
-cw_g1 g1 vss 30f
-cw_g2 g2 vss 30f
-cw_g3 g3 vss 30f
-cw_g4 g4 vss 30f
+* estimated wire loads between blocks
+* The drawn gain array carries its own wiring, gate lines included, in its extraction.
 cw_vbn vbn vss 40f
 cw_vbf vbf vss 40f
 cw_vbo vbo vss 30f
