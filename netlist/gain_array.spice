@@ -17,7 +17,7 @@ xmn dp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=260 l=0.35 nf=26 ad=40.6 as=40.6
 xmtp sp vbn vss vss sky130_fd_pr__nfet_01v8 w=500 l=1 nf=50 ad=75.4 as=75.4 pd=535.1 ps=535.1
 xmtn sn vbn vss vss sky130_fd_pr__nfet_01v8 w=500 l=1 nf=50 ad=75.4 as=75.4 pd=535.1 ps=535.1
 
-* degeneration, S0 always on
+* degeneration, S0 always on, one midpoint switch for each string pair
 xs0 sp sn vdd vss seg0
 xs1 sp sn g1 vss seg1
 xs2 sp sn g2 vss seg2
@@ -49,92 +49,68 @@ xr3 m2 m3 vss sky130_fd_pr__res_high_po w=2 l=11.1
 xr4 m3 b vss sky130_fd_pr__res_high_po w=2 l=11.1
 .ends dleg
 
+* one string of two units each side of its midpoint switch
+.subckt string a b g vss
+xa a ma vss leg
+* 2.4 um a finger per quarter unit of half conductance, so Ron/R is the same in every string
+xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=2 ad=1.392 as=0.696 pd=10.76 ps=5.38
+xb mb b vss leg
+.ends string
+
+* the same with four units each side, for the quarter steps
+.subckt dstring a b g vss
+xa a ma vss dleg
+* one 2.4 um finger for a quarter unit
+xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xb mb b vss dleg
+.ends dstring
+
 * 2.25 unit conductances each half
 .subckt seg0 a b g vss
-xa1 a ma vss leg
-xa2 a ma vss leg
-xa3 a ma vss leg
-xa4 a ma vss leg
-xad1 a ma vss dleg
-xb1 mb b vss leg
-xb2 mb b vss leg
-xb3 mb b vss leg
-xb4 mb b vss leg
-xbd1 mb b vss dleg
-* 9.6 um of switch per unit conductance, so Ron/R matches every other segment
-xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=21.6 l=0.15 nf=9 ad=3.48 as=3.48 pd=26.9 ps=26.9
+x1 a b g vss string
+x2 a b g vss string
+x3 a b g vss string
+x4 a b g vss string
+xd1 a b g vss dstring
 .ends seg0
 
 * 1.25 unit conductances each half
 .subckt seg1 a b g vss
-xa1 a ma vss leg
-xa2 a ma vss leg
-xad1 a ma vss dleg
-xb1 mb b vss leg
-xb2 mb b vss leg
-xbd1 mb b vss dleg
-* 9.6 um of switch per unit conductance, so Ron/R matches every other segment
-xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=5 ad=2.088 as=2.088 pd=16.14 ps=16.14
+x1 a b g vss string
+x2 a b g vss string
+xd1 a b g vss dstring
 .ends seg1
 
-* 2.0 unit conductances each half
+* 2 unit conductances each half
 .subckt seg2 a b g vss
-xa1 a ma vss leg
-xa2 a ma vss leg
-xa3 a ma vss leg
-xa4 a ma vss leg
-xb1 mb b vss leg
-xb2 mb b vss leg
-xb3 mb b vss leg
-xb4 mb b vss leg
-* 9.6 um of switch per unit conductance, so Ron/R matches every other segment
-xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=19.2 l=0.15 nf=8 ad=3.48 as=3.48 pd=26.9 ps=26.9
+x1 a b g vss string
+x2 a b g vss string
+x3 a b g vss string
+x4 a b g vss string
 .ends seg2
 
 * 3.25 unit conductances each half
 .subckt seg3 a b g vss
-xa1 a ma vss leg
-xa2 a ma vss leg
-xa3 a ma vss leg
-xa4 a ma vss leg
-xa5 a ma vss leg
-xa6 a ma vss leg
-xad1 a ma vss dleg
-xb1 mb b vss leg
-xb2 mb b vss leg
-xb3 mb b vss leg
-xb4 mb b vss leg
-xb5 mb b vss leg
-xb6 mb b vss leg
-xbd1 mb b vss dleg
-* 9.6 um of switch per unit conductance, so Ron/R matches every other segment
-xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=31.2 l=0.15 nf=13 ad=4.872 as=4.872 pd=37.66 ps=37.66
+x1 a b g vss string
+x2 a b g vss string
+x3 a b g vss string
+x4 a b g vss string
+x5 a b g vss string
+x6 a b g vss string
+xd1 a b g vss dstring
 .ends seg3
 
 * 5.5 unit conductances each half
 .subckt seg4 a b g vss
-xa1 a ma vss leg
-xa2 a ma vss leg
-xa3 a ma vss leg
-xa4 a ma vss leg
-xa5 a ma vss leg
-xa6 a ma vss leg
-xa7 a ma vss leg
-xa8 a ma vss leg
-xa9 a ma vss leg
-xa10 a ma vss leg
-xa11 a ma vss leg
-xb1 mb b vss leg
-xb2 mb b vss leg
-xb3 mb b vss leg
-xb4 mb b vss leg
-xb5 mb b vss leg
-xb6 mb b vss leg
-xb7 mb b vss leg
-xb8 mb b vss leg
-xb9 mb b vss leg
-xb10 mb b vss leg
-xb11 mb b vss leg
-* 9.6 um of switch per unit conductance, so Ron/R matches every other segment
-xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=52.8 l=0.15 nf=22 ad=8.352 as=8.352 pd=64.56 ps=64.56
+x1 a b g vss string
+x2 a b g vss string
+x3 a b g vss string
+x4 a b g vss string
+x5 a b g vss string
+x6 a b g vss string
+x7 a b g vss string
+x8 a b g vss string
+x9 a b g vss string
+x10 a b g vss string
+x11 a b g vss string
 .ends seg4

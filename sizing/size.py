@@ -219,17 +219,36 @@ class Design:
         return 1 / sum(1 / units for units in self.load_branches)
 
 
+def read_segment(cells, cell):
+    """A segment of parallel strings, each with its own midpoint switch, as one equivalent half and switch.
+
+    The strings' midpoints sit at one potential, so their switches act as one device of the
+    summed width.
+    """
+    half_a, half_b, switches = [], [], []
+    for item in cells[cell].values():
+        half_a += branches_between(cells, item.model, ("a", "ma"))
+        half_b += branches_between(cells, item.model, ("mb", "b"))
+        switches.append(mos(find(cells, item.model, "xsw")))
+    half_a, half_b = sorted(half_a), sorted(half_b)
+    if half_a != half_b or not half_a:
+        raise ValueError(f"{cell}: halves differ or are empty ({half_a} against {half_b})")
+    kinds = {(switch.kind, switch.length) for switch in switches}
+    if len(kinds) != 1:
+        raise ValueError(f"{cell}: its strings' switches differ in kind or length")
+    params = dict(switches[0].params)
+    for key in ("w", "nf", "ad", "as", "pd", "ps"):
+        if key in params:
+            params[key] = f"{sum(float(switch.params[key]) for switch in switches):g}"
+    return Segment(cell, half_a, mos(Instance("xsw", [], KIT_PREFIX + switches[0].kind, params)))
+
+
 def read_design():
     array = read_cells(NETLIST / "gain_array.spice")
     segments = []
     for index in range(CODES):
         instance = find(array, "gain_core", f"xs{index}")
-        cell = instance.model
-        half_a = sorted(branches_between(array, cell, ("a", "ma")))
-        half_b = sorted(branches_between(array, cell, ("mb", "b")))
-        if half_a != half_b or not half_a:
-            raise ValueError(f"{cell}: halves differ or are empty ({half_a} against {half_b})")
-        segments.append(Segment(cell, half_a, mos(find(array, cell, "xsw"))))
+        segments.append(read_segment(array, instance.model))
     load_p = sorted(branches_between(array, "gain_core", ("dp", "cm")))
     load_n = sorted(branches_between(array, "gain_core", ("dn", "cm")))
     if load_p != load_n or not load_p:

@@ -427,3 +427,51 @@ def test_netlist_segments_on_grid():
         legs, dlegs = size.legs_and_dlegs(segment.conductance)
         assert sorted(segment.branches) == sorted([size.LEG_UNITS] * legs + [size.DLEG_UNITS] * dlegs)
         assert segment.switch.width == pytest.approx(size.FINGER * 4 * segment.conductance)
+
+
+def test_segment_of_strings_sums_switches(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("""* test cells
+.subckt leg a b vss
+xr1 a m vss sky130_fd_pr__res_high_po w=2 l=11.1
+xr2 m b vss sky130_fd_pr__res_high_po w=2 l=11.1
+.ends leg
+.subckt dleg a b vss
+xr1 a m1 vss sky130_fd_pr__res_high_po w=2 l=11.1
+xr2 m1 m2 vss sky130_fd_pr__res_high_po w=2 l=11.1
+xr3 m2 m3 vss sky130_fd_pr__res_high_po w=2 l=11.1
+xr4 m3 b vss sky130_fd_pr__res_high_po w=2 l=11.1
+.ends dleg
+.subckt string a b g vss
+xa a ma vss leg
+xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=2 ad=1.392 as=0.696
+xb mb b vss leg
+.ends string
+.subckt dstring a b g vss
+xa a ma vss dleg
+xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696
+xb mb b vss dleg
+.ends dstring
+.subckt seg a b g vss
+x1 a b g vss string
+x2 a b g vss string
+xd1 a b g vss dstring
+.ends seg
+.subckt uneven a b g vss
+xa a ma vss leg
+xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=2
+xb mb b vss dleg
+.ends uneven
+.subckt lopsided a b g vss
+x1 a b g vss string
+x2 a b g vss uneven
+.ends lopsided
+""")
+    cells = size.read_cells(netlist)
+    segment = size.read_segment(cells, "seg")
+    assert segment.branches == [2, 2, 4]
+    assert segment.conductance == pytest.approx(1.25)
+    assert (segment.switch.width, segment.switch.fingers) == (12.0, 5)
+    assert float(segment.switch.params["ad"]) == pytest.approx(3.48)
+    with pytest.raises(ValueError, match="halves differ"):
+        size.read_segment(cells, "lopsided")
