@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from transistor_groups import pair_group, switch, tail_group
+from transistor_groups import pair_group, tail_group
 
 # layer, datatype
 POLY = (66, 20)
@@ -21,6 +21,8 @@ MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
 TAP = (65, 44)
+DIFF = (65, 20)
+NSDM = (93, 44)
 RPM = (86, 20)
 PSDM = (94, 20)
 NPC = (95, 20)
@@ -109,138 +111,108 @@ def label(cell, layer, text, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=TEXT[layer]))
 
 
-# Units of each half, as in netlist/gain_array.spice: (legs, dlegs); R_L halves are dlegs
-SEGMENTS = {0: (4, 1), 1: (2, 1), 2: (4, 0), 3: (6, 1), 4: (12, 0)}
-LOAD_DLEGS = 4
+# Columns of I from the left, a palindrome as far as the counts allow; Q's are the mirror image.
+# string k: a string of segment k in each band; half: a string in the upper band only;
+# dstring k: one string of four units each side, its switch in the centre channel; dp, dn: R_L.
+ORDER = ["s4", "s0", "s2", "s4", "s3", "d0", "s1",
+         "dn", "dp", "s4", "s3", "half4", "dp", "dn",
+         "d3", "d1", "s3", "s4", "s2", "s0", "s4"]
+GATES = {0: "vdd", 1: "g1", 2: "g2", 3: "g3", 4: "g4"}
 
 PITCH = 2.8
 JOINT_GAP = 0.6
 TRACK_SPACE = 0.3
 CHANNEL_MARGIN = 0.5
-WIDE = 1.5
-NARROW = 0.5
-
-
-def critical(net):
-    return net.split("_")[0] in ("sp", "sn") or net.startswith(("ma", "mb"))
+WIDE = 1.0
+NARROW = 0.4
+GATE_TRACK = 0.35
+ZONE = 4.8
 
 
 def track_width(net):
-    return WIDE if critical(net) else NARROW
+    return WIDE if net.split("_")[0] in ("sp", "sn") else NARROW
 
 
-def channel_columns():
-    """Columns of one channel in the upper band, each as four units (top net, bottom net) from the top.
+def column_units(kind, column, channel):
+    """Units of one column from the top (top net, bottom net), and its switches by gap.
 
-    The lower band is the point reflection of the upper one, so every resistor has its twin
-    about the array's centre. Legs of both halves share a column (a above b), with the midpoint
-    nets facing the band's middle channel. A segment with an odd count of dlegs per half puts
-    its half-a dlegs in the upper band and its half-b dlegs at their reflected places below.
+    Gaps are numbered from the top: 0 is the top channel, 2 and 6 the middle channels of the
+    upper and lower bands, 4 the centre channel and 8 the bottom channel. The lower band is
+    the upper band turned upside down, so each string has its twin in the same column.
     """
-    load, legs, dlegs = [], [], []
-    for side in ("dp", "dn"):
-        for index in range(LOAD_DLEGS // 2):
-            load.append([("cm", "j1"), ("j1", "j2"), ("j2", "j3"), ("j3", side)])
-    for segment, (leg_count, dleg_count) in SEGMENTS.items():
-        ma, mb = f"ma{segment}", f"mb{segment}"
-        for index in range(leg_count // 2):
-            legs.append([("sp", "j1"), ("j1", ma), (mb, "j2"), ("j2", "sn")])
-        for index in range(dleg_count):
-            dlegs.append(("a", [("sp", "j1"), ("j1", "j2"), ("j2", "j3"), ("j3", ma)],
-                          "b", [("sn", "j1"), ("j1", "j2"), ("j2", "j3"), ("j3", mb)]))
-    return load, legs, dlegs
+    def net(name):
+        return f"{name}_{channel}"
 
+    def joint(index):
+        return f"j{column}_{index}"
 
-def upper_band():
-    """Content of the upper band's active columns, I at even places; Q is I mirrored."""
-    load, legs, dlegs = channel_columns()
-    upper_dlegs = []
-    lower_dlegs = []
-    for index, (_, first, _, second) in enumerate(dlegs):
-        # half a above and half b below, or the other way round for every second segment's dleg
-        upper_dlegs.append(first if index % 2 == 0 else second)
-        lower_dlegs.append(second if index % 2 == 0 else first)
-    columns = interleave(load, legs, upper_dlegs)
-    return columns, lower_dlegs
+    def string(top, bottom, first):
+        return [(top, joint(first)), (joint(first), joint(first + 1)),
+                (joint(first + 2), joint(first + 3)), (joint(first + 3), bottom)]
 
-
-def interleave(load, legs, dlegs):
-    """Spread the column kinds along the band so that no kind bunches at one end."""
-    order = []
-    pools = [list(load), list(legs), list(dlegs)]
-    total = sum(len(pool) for pool in pools)
-    taken = [0, 0, 0]
-    for step in range(total):
-        # take from the pool that is furthest behind its share
-        lag = [(step + 1) * len(pool) / total - taken[k] if taken[k] < len(pool) else -1
-               for k, pool in enumerate(pools)]
-        k = lag.index(max(lag))
-        order.append(pools[k][taken[k]])
-        taken[k] += 1
-    return order
-
-
-def flipped(column):
-    return [(bottom, top) for top, bottom in reversed(column)]
+    switches = {}
+    if kind.startswith("s") or kind == "half4":
+        segment = int(kind[-1])
+        upper = string(net("sp"), net("sn"), 0)
+        switches[2] = (GATES[segment], 2)
+        if kind == "half4":
+            lower = [("vss", joint(4)), (joint(4), joint(5)), (joint(5), joint(6)), (joint(6), "vss")]
+        else:
+            lower = string(net("sn"), net("sp"), 4)
+            switches[6] = (GATES[segment], 2)
+    elif kind.startswith("d") and kind[1].isdigit():
+        segment = int(kind[1])
+        upper = [(net("sp"), joint(0)), (joint(0), joint(1)), (joint(1), joint(2)), (joint(2), joint(3))]
+        lower = [(joint(4), joint(5)), (joint(5), joint(6)), (joint(6), joint(7)), (joint(7), net("sn"))]
+        switches[4] = (GATES[segment], 1)
+    else:
+        upper = [(net("cm"), joint(0)), (joint(0), joint(1)), (joint(1), joint(2)), (joint(2), net(kind))]
+        lower = [(net(kind), joint(3)), (joint(3), joint(4)), (joint(4), joint(5)), (joint(5), net("cm"))]
+    # the switch's two sides are separate nets, every other gap inside a string is a joint
+    for gap in (2, 6):
+        if gap not in switches:
+            band = upper if gap == 2 else lower
+            band[2] = (band[1][1], band[2][1])
+    return upper + lower, switches
 
 
 def grid():
-    """Every unit of the array as (top net, bottom net), by row from the top and column from the left.
+    """Every unit as (top net, bottom net) by row from the top and column from the left, and the switches.
 
-    Rows 0 and 9 are dummy rows, columns 0 and the last are dummy columns. Rows 1 to 4 are the
-    upper band and rows 5 to 8 the lower band. Joints between units of one string are named
-    j<column>_<n> and become straps, every other name becomes a track.
+    Rows 0 and 9 are dummy rows, columns 0 and the last are dummy columns; the dummy columns are
+    one string of joints from the top channel's vss to the bottom channel's.
     """
-    columns, lower_dlegs = upper_band()
-    active = 2 * len(columns)
-    upper = [None] * active
-    for index, column in enumerate(columns):
-        upper[2 * index] = [(top + "_i" if top[0] != "j" else top, bottom + "_i" if bottom[0] != "j" else bottom)
-                            for top, bottom in column]
-        upper[active - 1 - 2 * index] = [(top + "_q" if top[0] != "j" else top,
-                                          bottom + "_q" if bottom[0] != "j" else bottom)
-                                         for top, bottom in column]
-
-    partners = iter(lower_dlegs)
-    partner_of = {}
-    for index, column in enumerate(columns):
-        if column[0][0] in ("sp", "sn") and column[1][1][0] == "j":
-            partner_of[index] = next(partners)
-
-    lower = [None] * active
-    for index, column in enumerate(columns):
-        image = flipped(partner_of.get(index, column))
-        for place, suffix in ((active - 1 - 2 * index, "_i"), (2 * index, "_q")):
-            lower[place] = [(top + suffix if top[0] != "j" else top, bottom + suffix if bottom[0] != "j" else bottom)
-                            for top, bottom in image]
-
+    active = 2 * len(ORDER)
     width = active + 2
-    rows = [[("ring", "vss") for _ in range(width)]]
-    for band in (upper, lower):
-        for level in range(4):
-            row = [None] * width
-            for place, column in enumerate(band):
-                top, bottom = column[level]
-                names = [name if name[0] != "j" else f"{name}c{place + 1}{'u' if band is upper else 'l'}"
-                         for name in (top, bottom)]
-                row[place + 1] = tuple(names)
-            rows.append(row)
-    rows.append([("vss", "ring") for _ in range(width)])
-
-    # dummy columns: one string from the top channel to the bottom channel
+    rows = [[None] * width for _ in range(10)]
+    switches = {}
+    dummies = {(row, column) for row in (0, 9) for column in range(width)}
+    dummies |= {(row, column) for row in range(10) for column in (0, width - 1)}
+    for index, kind in enumerate(ORDER):
+        for place, channel in ((2 * index, "i"), (active - 1 - 2 * index, "q")):
+            column = place + 1
+            units, column_switches = column_units(kind, column, channel)
+            for row, unit in enumerate(units):
+                rows[row + 1][column] = unit
+                if kind == "half4" and row >= 4:
+                    dummies.add((row + 1, column))
+            for gap, switch_kind in column_switches.items():
+                switches[gap, column] = switch_kind
     for column in (0, width - 1):
         for row in range(1, 9):
             top = "vss" if row == 1 else f"d{column}_{row - 1}"
             bottom = "vss" if row == 8 else f"d{column}_{row}"
             rows[row][column] = (top, bottom)
-    return rows
+    rows[0] = [("ring", "vss")] * width
+    rows[9] = [("vss", "ring")] * width
+    return rows, switches, dummies
 
 
 def is_joint(net):
-    return net[0] in "jd" and net not in ("dp_i", "dn_i", "dp_q", "dn_q")
+    return net[0] in "jd" and net[:2] not in ("dp", "dn")
 
 
-NET_ORDER = ["vss", "sp", "sn", "dp", "dn", "cm"] + [f"m{side}{k}" for k in range(5) for side in "ab"]
+NET_ORDER = ["vss", "sp", "dp", "sn", "dn", "cm"]
 
 
 def net_key(net):
@@ -252,87 +224,113 @@ def side_order(nets):
     """I's tracks, a vss shield, then Q's in reverse order.
 
     Each side then reads the same from either end with I and Q exchanged, so the reflection
-    about the array's horizontal axis, which maps I's columns onto Q's, also maps every I track
-    onto its Q twin, neighbours included. The shield keeps I and Q tracks from coupling.
+    about the array's horizontal axis, which maps the upper band onto the lower one, maps each
+    I track's neighbours onto its Q twin's. The shield keeps I and Q tracks from coupling.
     """
     if not nets:
         return []
     own = sorted((net for net in nets if net.endswith("_i")), key=net_key)
     twins = [net[:-2] + "_q" for net in reversed(own)]
-    assert set(own + twins) | {"vss"} == set(nets) | {"vss"}, nets
+    if set(own + twins) | {"vss"} != set(nets) | {"vss"}:
+        raise ValueError(f"the nets of a channel side have no I and Q twins: {sorted(nets)}")
     return own + ["vss"] + twins
 
 
 class Array:
-    """The unit array with its channel tracks; coordinates of every track kept for the buses."""
+    """The unit array with its channel tracks and switches; every track's place is kept for the buses."""
 
     def __init__(self, cell, x0, y0):
         self.cell = cell
-        self.rows = grid()
+        self.rows, self.switches, self.dummies = grid()
         self.columns = len(self.rows[0])
-        self.x0 = x0
         self.tracks = {}        # net -> list of (y1, y2)
         self.straps = []        # (net, layer, x1, y1, x2, y2) for the strap report
         self.vias = []          # (net, level, cuts)
-        gaps = []
-        for row in range(len(self.rows) - 1):
-            upper = side_order({bottom for top, bottom in self.rows[row] if not is_joint(bottom)})
-            lower = side_order({top for top, bottom in self.rows[row + 1] if not is_joint(top)})
-            gaps.append((upper, lower))
+        self.gates = {}         # gate net -> list of (y1, y2)
 
         # rows from the top down, then shift everything so that y0 is the bottom
         y = 0.0
         self.row_y = []
-        gap_tracks = []
+        layout = []
         for row in range(len(self.rows)):
             y -= UNIT_H
             self.row_y.append(y)
             if row == len(self.rows) - 1:
                 break
-            upper, lower = gaps[row]
-            if not upper and not lower:
+            upper = side_order({bottom for top, bottom in self.rows[row] if not is_joint(bottom)})
+            lower = side_order({top for top, bottom in self.rows[row + 1] if not is_joint(top)})
+            gates = sorted({GATE_ORDER.index(gate) for (gap, _), (gate, _) in self.switches.items() if gap == row})
+            if not upper and not lower and not gates:
                 y -= JOINT_GAP
-                gap_tracks.append([])
+                layout.append(([], None))
                 continue
             placed = []
-            y -= CHANNEL_MARGIN
-            for side, nets in (("upper", upper), ("lower", lower)):
-                for net in nets:
-                    width = track_width(net)
-                    placed.append((side, net, y - width, y))
-                    y -= width + TRACK_SPACE
+            zone = None
+            y -= CHANNEL_MARGIN if upper else 0.0
+            for net in upper:
+                placed.append(("upper", net, y - track_width(net), y))
+                y -= track_width(net) + TRACK_SPACE
+            if gates:
+                y -= 0.0 if not upper else TRACK_SPACE
+                zone = (y - ZONE, y, [GATE_ORDER[index] for index in gates])
+                y -= ZONE
+            if lower:
                 y -= TRACK_SPACE
-            y -= CHANNEL_MARGIN - 2 * TRACK_SPACE
-            gap_tracks.append(placed)
+            for net in lower:
+                placed.append(("lower", net, y - track_width(net), y))
+                y -= track_width(net) + TRACK_SPACE
+            y -= (CHANNEL_MARGIN - TRACK_SPACE) if lower else 0.0
+            layout.append((placed, zone))
         shift = y0 - y
         self.row_y = [value + shift for value in self.row_y]
-        self.gap_tracks = [[(side, net, a + shift, b + shift) for side, net, a, b in placed] for placed in gap_tracks]
+        self.gaps = []
+        for placed, zone in layout:
+            placed = [(side, net, a + shift, b + shift) for side, net, a, b in placed]
+            if zone:
+                zone = (zone[0] + shift, zone[1] + shift, zone[2])
+            self.gaps.append((placed, zone))
         self.top = shift
         self.bottom = y0
         self.left = x0
         self.right = x0 + (self.columns - 1) * PITCH + UNIT_W
         self.axis = (self.left + self.right) / 2
+        self.x0 = x0
 
     def column_x(self, column):
         return self.x0 + column * PITCH
+
+    def units(self):
+        """Each unit's place and whether it belongs to I, Q or the dummies."""
+        for row in range(len(self.rows)):
+            for column in range(self.columns):
+                if (row, column) in self.dummies:
+                    kind = "dummy"
+                else:
+                    kind = "I" if (column - 1) % 2 == 0 else "Q"
+                yield self.column_x(column), self.row_y[row], kind
 
     def draw(self):
         cell = self.cell
         pads = {}
         for row, units in enumerate(self.rows):
-            for column, (top, bottom) in enumerate(units):
+            for column in range(self.columns):
                 low, high = resistor(cell, self.column_x(column), self.row_y[row])
                 pads[row, column] = (high, low)
-        implants(cell, self.left, self.bottom, self.right, self.top)
+        self.draw_implants()
 
-        for gap, placed in enumerate(self.gap_tracks):
+        for gap, (placed, zone) in enumerate(self.gaps):
             for column in range(self.columns):
                 upper_net = self.rows[gap][column][1]
                 lower_net = self.rows[gap + 1][column][0]
                 upper_pad = pads[gap, column][1]
                 lower_pad = pads[gap + 1, column][0]
+                if (gap, column) in self.switches:
+                    gate, fingers = self.switches[gap, column]
+                    self.draw_switch(column, upper_pad, lower_pad, zone, gate, fingers)
+                    continue
                 if is_joint(upper_net):
-                    assert upper_net == lower_net, (gap, column, upper_net, lower_net)
+                    if upper_net != lower_net:
+                        raise ValueError(f"column {column}, gap {gap}: {upper_net} does not meet {lower_net}")
                     box(cell, MET1, upper_pad[0], lower_pad[1], upper_pad[2], upper_pad[3])
                     continue
                 for side, net, pad in (("upper", upper_net, upper_pad), ("lower", lower_net, lower_pad)):
@@ -345,38 +343,119 @@ class Array:
                     self.vias.append((net, 1, via_stack(cell, x1, y1, x2, y2, 1, 2)))
             for side, net, y1, y2 in placed:
                 self.tracks.setdefault(net, []).append((y1, y2))
+            if zone:
+                for gate, (y1, y2) in zone_gate_tracks(zone).items():
+                    self.gates.setdefault(gate, []).append((y1, y2))
         return pads
 
-    def track_extent(self, net):
-        """x range of a net's tracks: over its own columns and out to its side's buses."""
-        channel = net.rpartition("_")[2]
-        places = [self.column_x(column) for row in self.rows for column, unit in enumerate(row) if net in unit]
-        if net == "vss":
-            return None
-        if channel == "i":
-            return min(places), max(places) + UNIT_W
-        return min(places), max(places) + UNIT_W
+    def draw_implants(self):
+        """p+ poly implants over each block of rows that no switch zone splits."""
+        split = [gap for gap, (_, zone) in enumerate(self.gaps) if zone]
+        first = 0
+        for last in split + [len(self.rows) - 1]:
+            top = self.row_y[first] + UNIT_H
+            bottom = self.row_y[last]
+            implants(self.cell, self.left, bottom, self.right, top)
+            first = last + 1
+
+    def draw_switch(self, column, upper_pad, lower_pad, zone, gate, fingers):
+        """Midpoint switch in its column: drain strips up to the upper head, source down to the lower one."""
+        cell = self.cell
+        x = self.column_x(column)
+        zone_bottom, zone_top, _ = zone
+        y = zone_bottom + SWITCH_BASE
+        strips, gates = switch_strips(x, fingers)
+        right = strips[-1] + 0.06 + 0.17
+        box(cell, DIFF, x + SWITCH_X, y, right, y + SWITCH_W)
+        box(cell, NSDM, x + SWITCH_X - 0.125, y - 0.125, right + 0.125, y + SWITCH_W + 0.125)
+        for left in gates:
+            box(cell, POLY, left, y - 0.46, left + 0.15, y + SWITCH_W + 0.13)
+        box(cell, POLY, x + 0.22, y - 0.46, gates[-1] + 0.15, y - 0.13)
+        for index, left in enumerate(strips):
+            box(cell, LI, left, y, left + 0.17, y + SWITCH_W)
+            cuts(cell, LICON, 0.17, 0.17, left, y, left + 0.17, y + SWITCH_W, 0.06)
+            cuts(cell, MCON, 0.17, 0.19, left, y, left + 0.17, y + SWITCH_W, 0.035)
+            if index % 2 == 0:
+                box(cell, MET1, left - 0.06, y, left + 0.23, upper_pad[1] + 0.5)
+            else:
+                box(cell, MET1, left - 0.06, lower_pad[3] - 0.5, left + 0.23, y + SWITCH_W)
+
+        # gate contact at the bar's left end, met1 up to the gate's track
+        contact = (x + 0.3, y - 0.375, x + 0.47, y - 0.205)
+        box(cell, LICON, *contact)
+        box(cell, NPC, contact[0] - 0.1, contact[1] - 0.1, contact[2] + 0.1, contact[3] + 0.1)
+        box(cell, LI, contact[0], contact[1] - 0.08, contact[2], contact[3] + 0.08)
+        box(cell, MCON, *contact)
+        y1, y2 = zone_gate_tracks(zone)[gate]
+        box(cell, MET1, x + 0.2, y - 0.46, x + 0.55, y2)
+        cuts(cell, VIA1, 0.15, 0.17, x + 0.2, y1, x + 0.55, y2, 0.085)
 
 
-BUS_WIDTH = 2.0
-BUS_SPACE = 0.5
-BUS_NETS = ["dp", "dn", "cm", "sp", "sn"] + [f"m{side}{k}" for k in range(5) for side in "ab"]
+GATE_ORDER = ["vdd", "g1", "g2", "g3", "g4"]
+SWITCH_X = 0.75
+SWITCH_W = 2.4
+SWITCH_BASE = 1.06
+
+
+def switch_strips(x, fingers):
+    """Left edges of the contact strips and of the gates of a switch whose diffusion starts at x + SWITCH_X."""
+    strips, gates = [], []
+    left = x + SWITCH_X + 0.06
+    for finger in range(fingers):
+        strips.append(left)
+        gates.append(left + 0.225)
+        left += 0.43
+    strips.append(left)
+    return strips, gates
+
+
+def zone_gate_tracks(zone):
+    """Gate tracks of a switch zone, one for each gate that its switches use, from the top."""
+    zone_bottom, _, gates = zone
+    tracks = {}
+    y = zone_bottom + SWITCH_BASE + 2.85
+    for gate in gates:
+        tracks[gate] = (y - GATE_TRACK, y)
+        y -= GATE_TRACK + TRACK_SPACE
+    return tracks
+
+
+BUS_NETS = ["dp", "sp", "dn", "sn", "cm"]
+BUS_SPACE = 1.0
+
+
+def bus_width(base):
+    return 2.0 if base in ("sp", "sn") else 0.5
+
+
+def track_extent(array, net):
+    """x range of a net's units."""
+    places = [array.column_x(column) for row in array.rows for column, unit in enumerate(row) if net in unit]
+    return min(places), max(places) + UNIT_W
 
 
 def draw_tracks_and_buses(cell, array, bus_gap=1.0):
-    """met2 tracks along every channel and met3 buses down each side, I on the left and Q mirrored."""
+    """met2 tracks along every channel and met3 buses down each side, I on the left and Q mirrored.
+
+    Gate tracks run the whole width from their own buses beyond I's.
+    """
     buses = {}
-    for index, base in enumerate(BUS_NETS):
-        offset = bus_gap + index * (BUS_WIDTH + BUS_SPACE)
-        buses[base + "_i"] = (array.left - offset - BUS_WIDTH, array.left - offset)
-        buses[base + "_q"] = (array.right + offset, array.right + offset + BUS_WIDTH)
-    outer = bus_gap + len(BUS_NETS) * (BUS_WIDTH + BUS_SPACE)
+    offset = bus_gap
+    for base in BUS_NETS:
+        width = bus_width(base)
+        buses[base + "_i"] = (array.left - offset - width, array.left - offset)
+        buses[base + "_q"] = (array.right + offset, array.right + offset + width)
+        offset += width + BUS_SPACE
+    for gate in GATE_ORDER:
+        buses[gate] = (array.left - offset - 1.0, array.left - offset)
+        offset += 1.0 + BUS_SPACE
+    outer = offset
     for net, ranges in array.tracks.items():
         for y1, y2 in ranges:
             if net == "vss":
                 x1, x2 = array.left - outer, array.right + outer
             else:
-                lowest, highest = array.track_extent(net)
+                lowest, highest = track_extent(array, net)
                 if net.endswith("_i"):
                     x1, x2 = buses[net][0], highest
                 else:
@@ -386,6 +465,10 @@ def draw_tracks_and_buses(cell, array, bus_gap=1.0):
             if net != "vss":
                 bx1, bx2 = buses[net]
                 array.vias.append((net, 2, via_stack(cell, bx1, y1, bx2, y2, 2, 3)))
+    for gate, ranges in array.gates.items():
+        for y1, y2 in ranges:
+            box(cell, MET2, buses[gate][0], y1, array.right, y2)
+            via_stack(cell, buses[gate][0], y1, buses[gate][1], y2, 2, 3)
     return buses, outer
 
 
@@ -403,6 +486,11 @@ def draw_ring(cell, x1, y1, x2, y2):
 def draw_buses(cell, array, buses, reach):
     """Each bus from the lowest to the highest point it must meet; reach adds points outside the array."""
     for net, (x1, x2) in buses.items():
+        if net in GATE_ORDER:
+            ys = [y for y1, y2 in array.gates[net] for y in (y1, y2)]
+            box(cell, MET3, x1, min(ys), x2, max(ys))
+            label(cell, MET3, net, (x1 + x2) / 2, ys[0])
+            continue
         # I's and Q's buses of a net span the same height, so that they stay twins
         base = net[:-2]
         ys = [y for twin in (base + "_i", base + "_q") for y1, y2 in array.tracks.get(twin, []) for y in (y1, y2)]
@@ -485,10 +573,8 @@ def unit_kinds(array):
 Array.units = unit_kinds
 
 
-PAIR = {"fingers": 20, "finger_width": 10.0, "length": 0.5}
+PAIR = {"fingers": 26, "finger_width": 10.0, "length": 0.35}
 TAIL = {"fingers": 50, "finger_width": 10.0, "length": 1.0}
-SWITCH_FINGERS = {0: 9, 1: 5, 2: 8, 3: 13, 4: 24}
-SWITCH_ROWS = {0: 2, 1: 3, 2: 4, 3: 5, 4: 6}
 GROUP_GAP = 3.0
 
 
@@ -515,56 +601,26 @@ def build():
             for net in (base + "_i", base + "_q"):
                 risers = sorted(group[net], key=lambda r: r[0])
                 riser = risers[0] if net.endswith("_i") else risers[-1]
-                bar(cell, array, net, buses[net], riser, y)
+                bar(cell, array, net, buses[net], riser, y, 2.0 if base in ("sp", "sn") else 0.6)
                 reach.setdefault(net, []).append(y)
-    # midpoint switches beside the buses, Q's the mirror image of I's, joined by met4 gate lines
-    switch_right = array.left - outer - RING_GAP
-    reach_left = switch_right
-    for segment, fingers in SWITCH_FINGERS.items():
-        scratch = gdstk.Cell("switch")
-        straps, (x1, y1, x2, y2) = switch(scratch, (0, 0), fingers=fingers)
-        row_y = array.row_y[SWITCH_ROWS[segment]]
-        dy = snap(row_y + (UNIT_H - (y2 - y1)) / 2 - y1)
-        dx = snap(switch_right - x2)
-        reach_left = min(reach_left, x1 + dx)
-        gate_ends = []
-        for channel, sign in (("i", 1), ("q", -1)):
-            for polygon in scratch.polygons:
-                copy = polygon.copy()
-                copy.translate(dx, dy)
-                if sign < 0:
-                    copy.mirror((array.axis, 0), (array.axis, 1))
-                cell.add(copy)
-            for name, net in (("ma", f"ma{segment}_{channel}"), ("mb", f"mb{segment}_{channel}")):
-                sx1, sy1, sx2, sy2 = straps[name][0]
-                sx1, sx2 = sx1 + dx, sx2 + dx
-                if sign < 0:
-                    sx1, sx2 = 2 * array.axis - sx2, 2 * array.axis - sx1
-                bx1, bx2 = buses[net]
-                x_low, x_high = min(sx1, bx1), max(sx2, bx2)
-                box(cell, MET2, x_low, sy1 + dy, x_high, sy2 + dy)
-                array.straps.append((net, MET2, x_low, sy1 + dy, x_high, sy2 + dy))
-                array.vias.append((net, 2, via_stack(cell, bx1, sy1 + dy, bx2, sy2 + dy, 2, 3)))
-                reach.setdefault(net, []).extend([sy1 + dy, sy2 + dy])
-            gx1, gy1, gx2, gy2 = straps["g"][0]
-            gx1, gx2 = gx1 + dx, gx2 + dx
-            if sign < 0:
-                gx1, gx2 = 2 * array.axis - gx2, 2 * array.axis - gx1
-            via_stack(cell, gx1, gy1 + dy, gx2, gy2 + dy, 2, 4)
-            gate_ends.append((gx1, gx2))
-        gate = "vdd" if segment == 0 else f"g{segment}"
-        gy1, gy2 = straps["g"][0][1] + dy, straps["g"][0][3] + dy
-        box(cell, MET4, gate_ends[0][0], gy1, gate_ends[1][1], gy2)
-        label(cell, MET4, gate, array.axis, (gy1 + gy2) / 2)
     draw_buses(cell, array, buses, reach)
 
-    left = reach_left - RING_GAP
+    left = array.left - outer - RING_GAP
     right = 2 * array.axis - left
     low, high = -RING_GAP, array.top + RING_GAP
     draw_ring(cell, left, low, right, high)
     tap_strip(cell, left, strip, right, strip + RING)
     tie_dummy_rows(cell, array, strip + RING, high)
     tie_vss_tracks(cell, array, left, right)
+
+    # a p-tap across each switch zone, just above the switches, for latch-up
+    for _, zone in array.gaps:
+        if zone:
+            y = zone[0] + SWITCH_BASE + SWITCH_W + 0.3
+            box(cell, TAP, left - RING, y, right + RING, y + 0.41)
+            box(cell, PSDM, left - RING, y - 0.125, right + RING, y + 0.535)
+            box(cell, LI, left - RING, y, right + RING, y + 0.41)
+            cuts(cell, LICON, 0.17, 0.17, left + 0.3, y, right - 0.3, y + 0.41, 0.12)
 
     for net in ("dp_i", "dn_i", "cm_i", "dp_q", "dn_q", "cm_q"):
         x1, x2 = buses[net]
@@ -574,7 +630,7 @@ def build():
     return library, array
 
 
-CRITICAL = ["sp", "sn"] + [f"m{side}{k}" for k in range(5) for side in "ab"]
+CRITICAL = ["sp", "sn"]
 LIMIT_OHM = 0.2
 
 

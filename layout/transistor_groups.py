@@ -24,7 +24,7 @@ LAYERS = {
 LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 PINS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
 
-# contact cuts: size, least spacing, least enclosure by the metal above and below
+# contact cuts
 LICON = 0.17
 LICON_SPACE = 0.17
 MCON = 0.17
@@ -48,6 +48,7 @@ STRAP_SPACE = 0.30
 SLICE_MARGIN = 0.15
 # a met1 wire over every gate and strip needs this much gate length; shorter gates take a bar
 LEAST_ROW_LENGTH = 0.48
+SHORT_ISLAND_SPACE = 0.80
 MET1_OHM_SQUARE = 0.125
 
 
@@ -177,16 +178,32 @@ def mirrored_centroid(order, units, rows, columns, twins):
 
 # one slice: strap channel, device row, tap strip
 
-def draw_row(cell, islands, x0, y0, width, length, lvt):
+def island_space(length):
+    """Diffusion to diffusion; a gate too short for its own wire is contacted in the gap on its island's left."""
+    return ISLAND_SPACE if length >= LEAST_ROW_LENGTH else SHORT_ISLAND_SPACE
+
+
+def row_width(islands, length):
+    lead = 0.0 if length >= LEAST_ROW_LENGTH else SHORT_ISLAND_SPACE
+    return lead + sum(len(island) // 2 * length + (len(island) + 1) // 2 * STRIP
+                      for island in islands) + island_space(length) * (len(islands) - 1)
+
+
+def draw_row(cell, islands, x0, y0, width, length, lvt, full_metal=()):
     """Draw one row of islands with its diffusion at y0..y0+width.
 
     Each island is a list of nets, strip, gate, strip, ..., strip. Returns the columns as
-    (net, x centre, top of the met1) and the row's right edge.
+    (net, x centre, top of the met1) and the row's right edge. Gates shorter than
+    LEAST_ROW_LENGTH join in a poly bar under their island, contacted once on its left.
     """
+    short = length < LEAST_ROW_LENGTH
     columns = []
-    x = x0
+    x = x0 + (SHORT_ISLAND_SPACE if short else 0.0)
+    contact_top = y0 - GATE_CONTACT_GAP
+    contact_bottom = contact_top - LICON
     for island in islands:
         left = x
+        gates = []
         for index, net in enumerate(island):
             if index % 2 == 0:
                 centre = x + STRIP / 2
@@ -195,25 +212,43 @@ def draw_row(cell, islands, x0, y0, width, length, lvt):
                      centre + LICON / 2, licon_top)
                 li_bottom, li_top = y0 - 0.02, y0 + width + 0.02
                 rect(cell, "li", centre - LICON / 2, li_bottom, centre + LICON / 2, li_top)
-                cuts(cell, "mcon", MCON, MCON_SPACE, centre - MCON / 2, li_bottom,
-                     centre + MCON / 2, li_top)
-                columns.append((net, centre, y0 + width - 0.02 + 0.06, "strip", y0 + width / 2))
+                if net in full_metal:
+                    cuts(cell, "mcon", MCON, MCON_SPACE, centre - MCON / 2, li_bottom,
+                         centre + MCON / 2, li_top)
+                    columns.append((net, centre, y0 + width - 0.02 + 0.06, "strip", y0 + width / 2))
+                else:
+                    # A drain, or a source at vss, takes its current through li alone: its series
+                    # resistance barely matters there, and no met1 along the finger keeps the
+                    # drain-to-source coupling down.
+                    cuts(cell, "mcon", MCON, MCON_SPACE, centre - MCON / 2, li_bottom,
+                         centre + MCON / 2, li_bottom + 0.55)
+                    columns.append((net, centre, li_bottom + 0.61, "strip", y0 + width / 2))
                 x += STRIP
+            elif short:
+                rect(cell, "poly", x, contact_bottom - 0.08, x + length, y0 + width + 0.13)
+                gates.append(net)
+                x += length
             else:
                 centre = x + length / 2
-                contact_top = y0 - GATE_CONTACT_GAP
-                contact_bottom = contact_top - LICON
                 rect(cell, "poly", x, contact_bottom - 0.08, x + length, y0 + width + 0.13)
                 rect(cell, "licon", centre - LICON / 2, contact_bottom, centre + LICON / 2, contact_top)
                 rect(cell, "li", centre - 0.125, contact_bottom - 0.08, centre + 0.125, contact_top + 0.08)
                 rect(cell, "mcon", centre - MCON / 2, contact_bottom, centre + MCON / 2, contact_top)
                 columns.append((net, centre, contact_top + 0.06, "gate", y0 + width / 2))
                 x += length
+        if short:
+            if len(set(gates)) != 1:
+                raise ValueError(f"the short gates of one island must share a net, not {sorted(set(gates))}")
+            centre = left - SHORT_ISLAND_SPACE / 2
+            rect(cell, "poly", centre - 0.165, contact_bottom - 0.08, x - STRIP, contact_top + 0.08)
+            rect(cell, "licon", centre - LICON / 2, contact_bottom, centre + LICON / 2, contact_top)
+            rect(cell, "li", centre - 0.125, contact_bottom - 0.08, centre + 0.125, contact_top + 0.08)
+            rect(cell, "mcon", centre - MCON / 2, contact_bottom, centre + MCON / 2, contact_top)
+            columns.append((gates[0], centre, contact_top + 0.06, "gate", y0 + width / 2))
         rect(cell, "diff", left, y0, x, y0 + width)
-        x += ISLAND_SPACE
-    right = x - ISLAND_SPACE
+        x += island_space(length)
+    right = x - island_space(length)
 
-    contact_top = y0 - GATE_CONTACT_GAP
     rect(cell, "npc", x0, contact_top - LICON - 0.1, right, contact_top + 0.1)
     rect(cell, "nsdm", x0 - 0.125, y0 - 0.125, right + 0.125, y0 + width + 0.125)
     if lvt:
@@ -235,16 +270,17 @@ def draw_tap(cell, x1, x2, y0):
     return rect(cell, "met2", x1, y0, x2, y1)
 
 
-def tap_strip(cell, origin, length):
+def tap_strip(cell, origin, length, labels=True):
     """Draw a p-tap strip of the given length tied to a met2 vss bar; return (straps, bbox)."""
     x0, y0 = origin
     bar = draw_tap(cell, x0, x0 + length, y0 + 0.125)
-    label(cell, "met2", "vss", bar)
+    if labels:
+        label(cell, "met2", "vss", bar)
     return {"vss": [bar]}, (snap(x0 - 0.125), snap(y0), snap(x0 + length + 0.125),
                             snap(y0 + TAP_HEIGHT + 0.25))
 
 
-def draw_slice(cell, islands, x0, width, length, lvt, channel, group_width, with_tap):
+def draw_slice(cell, islands, x0, width, length, lvt, channel, group_width, with_tap, full_metal=()):
     """Draw a strap channel from y = 0, a row above it and, if asked, a tap strip above the row.
 
     channel lists (net, strap width) from the row outwards. Returns the straps by net, the
@@ -258,10 +294,8 @@ def draw_slice(cell, islands, x0, width, length, lvt, channel, group_width, with
         straps[net] = rect(cell, "met2", x0, y, x0 + group_width, y + strap_width)
         y += strap_width + STRAP_SPACE
     row_y = snap(y - STRAP_SPACE + CHANNEL_GAP + GATE_CONTACT_GAP + LICON + 0.08)
-    row_width = sum(len(island) // 2 * length + (len(island) + 1) // 2 * STRIP
-                    for island in islands) + ISLAND_SPACE * (len(islands) - 1)
-    row_x = snap(x0 + (group_width - row_width) / 2)
-    columns, _ = draw_row(cell, islands, row_x, row_y, width, length, lvt)
+    row_x = snap(x0 + (group_width - row_width(islands, length)) / 2)
+    columns, _ = draw_row(cell, islands, row_x, row_y, width, length, lvt, full_metal)
 
     vias = {}
     conductance = {}
@@ -310,7 +344,8 @@ def riser_order(nets, twins):
     return left + right
 
 
-def draw_group(cell, origin, rows, width, length, lvt, channel, twins, report, riser_width=2.0):
+def draw_group(cell, origin, rows, width, length, lvt, channel, twins, report, labels,
+               riser_width=2.0, full_metal=()):
     """Stack one slice per row and join each net's straps with met3 risers.
 
     Every second slice is upside down, and two rows face each other across a shared tap strip,
@@ -318,17 +353,12 @@ def draw_group(cell, origin, rows, width, length, lvt, channel, twins, report, r
     upside-down channel swaps each I strap with its Q twin, so twin nets get the same columns
     when point-symmetric rows hold the same units of every device.
 
-    Returns (straps, bbox): straps maps a net to its met3 risers. The strap and contact
-    counts by net go into report, when one is given.
+    Returns (straps, bbox): straps maps a net to its met3 risers, which carry its label when
+    labels is set. The met2 straps and the strap and contact counts by net go into report,
+    when one is given.
     """
-    if length < LEAST_ROW_LENGTH:
-        raise ValueError(f"L = {length} is too short for a wire over each gate")
     x0, y0 = origin
-    row_widths = []
-    for islands in rows:
-        row_widths.append(sum(len(island) // 2 * length + (len(island) + 1) // 2 * STRIP
-                              for island in islands) + ISLAND_SPACE * (len(islands) - 1))
-    group_width = snap(max(row_widths) + 2 * 0.4)
+    group_width = snap(max(row_width(islands, length) for islands in rows) + 2 * 0.4)
 
     # the two middle rows share a tap strip, the others pair off outwards from them
     first_up = len(rows) % 4 != 0
@@ -347,7 +377,7 @@ def draw_group(cell, origin, rows, width, length, lvt, channel, twins, report, r
             y = snap(y + SLICE_MARGIN + TAP_HEIGHT)
         scratch = gdstk.Cell("slice")
         straps, tap, slice_vias, slice_conductance, columns, height = draw_slice(
-            scratch, islands, x0, width, length, lvt, order, group_width, up)
+            scratch, islands, x0, width, length, lvt, order, group_width, up, full_metal)
         if up and last:
             height = snap(height + SLICE_MARGIN)
         move, move_box = place(cell, scratch, y, height, not up)
@@ -371,9 +401,12 @@ def draw_group(cell, origin, rows, width, length, lvt, channel, twins, report, r
     riser_width = min(riser_width, snap(pitch - 0.4))
     risers = {}
     riser_vias = {}
+    strap_widths = dict(channel)
     for index, net in enumerate(order):
         centre = x0 + (index + 0.5) * pitch
-        box = rect(cell, "met3", centre - riser_width / 2, y0, centre + riser_width / 2, top)
+        # a riser no wider than twice its strap, to keep the outputs' capacitance down
+        half = min(riser_width, 2 * strap_widths[net]) / 2
+        box = rect(cell, "met3", centre - half, y0, centre + half, top)
         risers.setdefault(net, []).append(box)
         bars = list(channel_straps[net]) + (taps if net == "vss" else [])
         for _, y1, _, y2 in bars:
@@ -381,8 +414,11 @@ def draw_group(cell, origin, rows, width, length, lvt, channel, twins, report, r
                 cell, "via2", VIA2, VIA2_SPACE, box[0] + 0.065, y1 + VIA2_ENCLOSURE,
                 box[2] - 0.065, y2 - VIA2_ENCLOSURE)
 
-    for net, boxes in risers.items():
-        label(cell, "met3", net, boxes[0])
+    # twin labels sit on mirrored risers
+    if labels:
+        for net, boxes in risers.items():
+            twin = twins.get(net, net)
+            label(cell, "met3", net, boxes[0] if nets.index(net) <= nets.index(twin) else boxes[-1])
 
     bbox = (snap(x0), snap(y0), snap(x0 + group_width), snap(top))
     if report is None:
@@ -393,6 +429,7 @@ def draw_group(cell, origin, rows, width, length, lvt, channel, twins, report, r
               round(sum(y for _, y in points) / len(points) - centre[1], 4))
         for net, points in strips.items()
     }
+    report["channel_straps"] = channel_straps
     report["straps"] = {
         net: {
             "strap_width": dict(channel)[net],
@@ -423,7 +460,8 @@ DEVICE_TWINS = {"ip_i": "ip_q", "in_i": "in_q", "tp_i": "tp_q", "tn_i": "tn_q"}
 DEVICE_TWINS.update({q: i for i, q in list(DEVICE_TWINS.items())})
 
 
-def pair_group(cell, origin, fingers=20, finger_width=10.0, length=0.5, rows=2, report=None):
+def pair_group(cell, origin, fingers=20, finger_width=10.0, length=0.5, rows=2, labels=True,
+               report=None):
     """Draw the four input devices (nfet_01v8_lvt) as one common-centroid group.
 
     Each device is fingers / 2 two-finger units S G D G S on their own diffusion, with a
@@ -444,15 +482,19 @@ def pair_group(cell, origin, fingers=20, finger_width=10.0, length=0.5, rows=2, 
             islands.append([source, gate, drain, gate, source])
         islands.append(dummy)
         slices.append(islands)
+    # Drains next to the row keep their wires short, a source strap between each channel's
+    # two drains and a vss strap between I's and Q's.
+    # The upside-down slice swaps every I strap with its Q twin, so each net's straps and
+    # wires add up alike.
     channel = [
-        ("inp_i", 0.5), ("inp_q", 0.5), ("inn_i", 0.5), ("inn_q", 0.5),
-        ("sp_i", 2.0), ("sp_q", 2.0), ("sn_i", 2.0), ("sn_q", 2.0),
-        ("dn_i", 1.0), ("dn_q", 1.0), ("dp_i", 1.0), ("dp_q", 1.0),
-        ("vss", 0.5),
+        ("dn_i", 0.5), ("sn_i", 1.0), ("dp_i", 0.5), ("vss", 0.5), ("dp_q", 0.5), ("sn_q", 1.0),
+        ("dn_q", 0.5), ("sp_i", 1.0), ("inp_i", 0.5), ("inn_i", 0.5), ("inn_q", 0.5),
+        ("inp_q", 0.5), ("sp_q", 1.0),
     ]
     if report is not None:
         report["grid"] = grid
-    return draw_group(cell, origin, slices, finger_width, length, True, channel, IQ_TWINS, report)
+    return draw_group(cell, origin, slices, finger_width, length, True, channel, IQ_TWINS, report,
+                      labels, full_metal=("sp_i", "sn_i", "sp_q", "sn_q"))
 
 
 # tail sinks
@@ -466,7 +508,7 @@ TAIL_DEVICES = {
 
 
 def tail_group(cell, origin, fingers=50, finger_width=10.0, length=1.0, rows=4, dummies=2,
-               report=None):
+               labels=True, report=None):
     """Draw the four tail sinks (nfet_01v8, gate vbn, source vss) as one common-centroid group.
 
     Every row is one diffusion S G D G S G D ..., each drain between two gates of one device
@@ -489,12 +531,13 @@ def tail_group(cell, origin, fingers=50, finger_width=10.0, length=1.0, rows=4, 
         slices.append([island])
     channel = [
         ("vbn", 0.5),
-        ("sp_i", 2.0), ("sp_q", 2.0), ("sn_i", 2.0), ("sn_q", 2.0),
-        ("vss", 2.0),
+        ("sp_i", 1.0), ("sp_q", 1.0), ("sn_q", 1.0), ("sn_i", 1.0),
+        ("vss", 1.0),
     ]
     if report is not None:
         report["grid"] = grid
-    return draw_group(cell, origin, slices, finger_width, length, False, channel, IQ_TWINS, report)
+    return draw_group(cell, origin, slices, finger_width, length, False, channel, IQ_TWINS, report,
+                      labels)
 
 
 # midpoint switch
@@ -503,14 +546,16 @@ SWITCH_STRIP = 0.29
 SWITCH_CONTACT_GAP = 0.30
 
 
-def switch(cell, origin, fingers=9, finger_width=1.6, length=0.15, strap_width=1.0):
+def switch(cell, origin, fingers=9, finger_width=1.6, length=0.15, strap_width=1.0, nets=None,
+           labels=True):
     """Draw one midpoint switch (nfet_01v8, source ma, drain mb, gate g) with its tap strip.
 
     The gates join in a poly bar below the row, contacted under the ma strips. ma leaves
     upwards to its met2 strap, mb and g downwards to theirs, and the p-tap strip above the ma
-    strap carries the vss strap. Returns (straps, bbox): straps maps ma, mb, g and vss to
-    their met2 straps.
+    strap carries the vss strap. nets renames ma, mb, g and vss (a segment's own midpoints and
+    gate pin). Returns (straps, bbox): straps maps each net to its met2 strap.
     """
+    nets = {"ma": "ma", "mb": "mb", "g": "g", "vss": "vss", **(nets or {})}
     x0, y0 = origin
     strips = fingers + 1
     row_width = strips * SWITCH_STRIP + fingers * length
@@ -571,9 +616,12 @@ def switch(cell, origin, fingers=9, finger_width=1.6, length=0.15, strap_width=1
     for x in drains:
         column(x, mb_strap[1], row_y + finger_width + 0.08, mb_strap)
 
-    straps = {"ma": [ma_strap], "mb": [mb_strap], "g": [g_strap], "vss": [vss_strap]}
-    for net, boxes in straps.items():
-        label(cell, "met2", net, tuple(snap(value) for value in boxes[0]))
+    straps = {
+        nets[net]: [tuple(snap(value) for value in box)]
+        for net, box in (("ma", ma_strap), ("mb", mb_strap), ("g", g_strap), ("vss", vss_strap))
+    }
+    if labels:
+        for net, boxes in straps.items():
+            label(cell, "met2", net, boxes[0])
     bbox = (snap(x0), snap(y0), snap(x0 + group_width), snap(tap_y + TAP_HEIGHT + SLICE_MARGIN))
-    return {net: [tuple(snap(value) for value in box) for box in boxes]
-            for net, boxes in straps.items()}, bbox
+    return straps, bbox
