@@ -8,9 +8,9 @@ xcore_q inp_q inn_q dp_q dn_q cm_q g1 g2 g3 g4 vbn vdd vss gain_core
 .subckt gain_core inp inn dp dn cm g1 g2 g3 g4 vbn vdd vss
 
 * input pair, drains crossed so dp follows inp
-* 1 mA each at gm/ID 13; W=200 keeps the sources above 0.3 V for the tails
-xmp dn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=20 ad=31.9 as=31.9 pd=226.4 ps=226.4
-xmn dp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=20 ad=31.9 as=31.9 pd=226.4 ps=226.4
+* 1 mA each; W/L=260/0.35 lifts the sources, so the tails sit at a higher VDS and r_o
+xmp dn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=260 l=0.35 nf=26 ad=40.6 as=40.6 pd=288.1 ps=288.1
+xmn dp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=260 l=0.35 nf=26 ad=40.6 as=40.6 pd=288.1 ps=288.1
 
 * split tails, 20x the vbn diode
 * VDSAT 0.12 V at 1 mA; L=1 for the tail impedance across the degeneration
@@ -61,8 +61,8 @@ xb2 mb b vss leg
 xb3 mb b vss leg
 xb4 mb b vss leg
 xbd1 mb b vss dleg
-* 6.4 um of switch per unit conductance, so Ron/R matches every other segment
-xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=14.4 l=0.15 nf=9 ad=2.32 as=2.32 pd=18.9 ps=18.9
+* 9.6 um of switch per unit conductance, so Ron/R matches every other segment
+xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=21.6 l=0.15 nf=9 ad=3.48 as=3.48 pd=26.9 ps=26.9
 .ends seg0
 
 * 1.25 unit conductances each half
@@ -73,8 +73,8 @@ xad1 a ma vss dleg
 xb1 mb b vss leg
 xb2 mb b vss leg
 xbd1 mb b vss dleg
-* 6.4 um of switch per unit conductance, so Ron/R matches every other segment
-xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=5 ad=1.392 as=1.392 pd=11.34 ps=11.34
+* 9.6 um of switch per unit conductance, so Ron/R matches every other segment
+xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=5 ad=2.088 as=2.088 pd=16.14 ps=16.14
 .ends seg1
 
 * 2.0 unit conductances each half
@@ -87,8 +87,8 @@ xb1 mb b vss leg
 xb2 mb b vss leg
 xb3 mb b vss leg
 xb4 mb b vss leg
-* 6.4 um of switch per unit conductance, so Ron/R matches every other segment
-xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.15 nf=8 ad=2.32 as=2.32 pd=18.9 ps=18.9
+* 9.6 um of switch per unit conductance, so Ron/R matches every other segment
+xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=19.2 l=0.15 nf=8 ad=3.48 as=3.48 pd=26.9 ps=26.9
 .ends seg2
 
 * 3.25 unit conductances each half
@@ -107,11 +107,11 @@ xb4 mb b vss leg
 xb5 mb b vss leg
 xb6 mb b vss leg
 xbd1 mb b vss dleg
-* 6.4 um of switch per unit conductance, so Ron/R matches every other segment
-xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=20.8 l=0.15 nf=13 ad=3.248 as=3.248 pd=26.46 ps=26.46
+* 9.6 um of switch per unit conductance, so Ron/R matches every other segment
+xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=31.2 l=0.15 nf=13 ad=4.872 as=4.872 pd=37.66 ps=37.66
 .ends seg3
 
-* 6.0 unit conductances each half
+* 5.5 unit conductances each half
 .subckt seg4 a b g vss
 xa1 a ma vss leg
 xa2 a ma vss leg
@@ -124,7 +124,6 @@ xa8 a ma vss leg
 xa9 a ma vss leg
 xa10 a ma vss leg
 xa11 a ma vss leg
-xa12 a ma vss leg
 xb1 mb b vss leg
 xb2 mb b vss leg
 xb3 mb b vss leg
@@ -136,8 +135,6 @@ xb8 mb b vss leg
 xb9 mb b vss leg
 xb10 mb b vss leg
 xb11 mb b vss leg
-xb12 mb b vss leg
-* 6.4 um of switch per unit conductance, so Ron/R matches every other segment
-xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=38.4 l=0.15 nf=24 ad=6.032 as=6.032 pd=49.14 ps=49.14
+* 9.6 um of switch per unit conductance, so Ron/R matches every other segment
+xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=52.8 l=0.15 nf=22 ad=8.352 as=8.352 pd=64.56 ps=64.56
 .ends seg4
-

@@ -28,7 +28,7 @@ GRID = 0.25
 LEG_UNITS = 2
 DLEG_UNITS = 4
 # one switch finger of this width per quarter-unit of half conductance
-FINGER = 1.6
+FINGER = 2.4
 
 # design targets
 STEP_ERROR_MAX = 0.1

@@ -370,7 +370,7 @@ def test_switch_scaled_with_conductance_keeps_ron_ratio():
     together = size.half_degeneration(terms, halves, size.scaled_widths(halves))
     single = size.half_degeneration(terms, [sum(halves)], size.scaled_widths([sum(halves)]))
     assert together == pytest.approx(single)
-    assert size.scaled_widths([2.25, 1.25, 6.0]) == pytest.approx([14.4, 8.0, 38.4])
+    assert size.scaled_widths([2.25, 1.25, 5.5]) == pytest.approx([21.6, 12.0, 52.8])
 
 
 def test_solve_total_inverts_gain():
