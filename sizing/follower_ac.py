@@ -56,7 +56,7 @@ def circuit(corner_name, body_tie, well_area, well_perimeter, sink_gate):
     if body_tie:
         # p-well to deep n-well junction, anode on the well, areas in um^2 and um
         lines.append(mos("xfollower", "vdd", "in", "out", "out", FOLLOWER))
-        lines.append(f"xwell out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area={well_area:g} perim={well_perimeter:g}")
+        lines.append(f"dwell out vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={well_area:g} pj={well_perimeter:g}")
     else:
         lines.append(mos("xfollower", "vdd", "in", "out", "0", FOLLOWER))
     return "\n".join(lines) + "\n"

@@ -25,6 +25,10 @@ RESCAP = {
 }
 
 
+# the followers' well junction, brought in as signoff/iqvga.toml does
+WELL_DIODE = "sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor.model.spice"
+
+
 def pdk_root():
     """Return the PDK root, $PDK_ROOT or /opt/pdk."""
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -53,6 +57,8 @@ def header(name):
         continuous / "models_capacitors.spice",
         combined / "corners" / f"{process}.spice",
         combined / "rescap" / RESCAP[rescap],
+        ROOT / "netlist" / "well_diode.spice",
+        pdk_root() / "sky130A" / "libs.tech" / "ngspice" / "parasitics" / WELL_DIODE,
     ]
     missing = [str(path) for path in files if not path.is_file()]
     if missing:

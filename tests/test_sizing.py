@@ -56,6 +56,9 @@ def fake_pdk(tmp_path, monkeypatch):
         (combined / "continuous" / f"models_{name}.spice").touch()
     for name in kit.RESCAP.values():
         (combined / "rescap" / name).touch()
+    parasitics = tmp_path / "sky130A" / "libs.tech" / "ngspice" / "parasitics"
+    parasitics.mkdir(parents=True)
+    (parasitics / kit.WELL_DIODE).touch()
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     return combined
 
@@ -80,6 +83,19 @@ def test_header_tt_and_ff(fake_pdk):
     text = kit.header("ff_cold")
     assert "parameters_res_low.spice" in text and "res_low__cap_low.spice" in text
     assert ".temp -40" in text and ".param vdd=1.98" in text
+
+
+def test_header_well_junction(fake_pdk):
+    lines = kit.header("tt").splitlines()
+    well = lines.index(f".include {kit.ROOT}/netlist/well_diode.spice")
+    model = lines.index(f".include {fake_pdk.parent}/ngspice/parasitics/{kit.WELL_DIODE}")
+    assert lines.index(f".include {fake_pdk}/corners/tt.spice") < well < model
+
+
+def test_header_missing_well_junction(fake_pdk):
+    (fake_pdk.parent / "ngspice" / "parasitics" / kit.WELL_DIODE).unlink()
+    with pytest.raises(FileNotFoundError, match="noresistor"):
+        kit.header("tt")
 
 
 def test_header_unknown_corner(fake_pdk):
