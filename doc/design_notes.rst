@@ -48,9 +48,10 @@ The start-up bench stopped with "timestep too small" at ss_cold. There were two 
 - The kit's p-well to deep n-well diode (sky130_fd_pr__model__parasitic__diode_pw2dn) scales its
   series resistance by the instance area, which leaves a few picohms. When the follower's well is
   briefly forward biased during the ramp the matrix becomes ill-conditioned and the time step
-  collapses. The follower's well junction is therefore held at its reverse-bias capacitance
-  (80 fF, from the kit's model at 1.35 V) until the layout's extraction replaces it. The replica
-  in the bias keeps the kit diode, which never forward biases there.
+  collapses. The follower's well junction was first held at a fixed 80 fF, its reverse-bias
+  capacitance from the kit's model at 1.35 V. It is now the kit's noresistor model of the same
+  junction (see below). The replica in the bias keeps the regular kit diode, which never forward
+  biases there.
 
 A cosine start in the hd3 bench
 -------------------------------
@@ -73,3 +74,115 @@ The plan expected the follower's output pole at 3.5 GHz or more at tt, from 150 
 drain (400 um wide) and the well junction add about 250 fF to the mixer's 300 fF. The phase at
 100 MHz is still only about 2 degrees, and the load row moves it by 0.7 degrees at most, so the
 sink is left at its size.
+
+Follower well junction on the kit's noresistor diode
+----------------------------------------------------
+
+The fixed 80 fF in the follower was an ideal part standing in for a kit device. The kit also
+ships ``sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor`` (in
+``libs.tech/ngspice/parasitics``), the same junction with no series resistance, which
+``signoff/iqvga.toml`` now includes. Two things were needed to use it. The model scales its
+capacitance by two multipliers that the continuous library does not define, so
+``netlist/well_diode.spice`` sets them from the library's own pw2dn corner parameter. The
+schematics are simulated with every kit diode written as a subcircuit instance, as the
+continuous library defines its diodes, so the same file wraps the model in a subcircuit of its
+own name. Each follower's junction carries the well's area and perimeter (14 x 13 um, 182 um^2
+and 54 um).
+
+The power-up benches run at every corner with it (``signoff sim signoff/iqvga.toml BENCH
+--corner C``, 2026-12-20). The power row holds at tt alone, so the other corners' power is
+given for reference. The regular pw2dn with the same area still stops startup at ss_cold
+with "timestep too small" at 0.98 us.
+
+=========  ==========  ==========  =========================
+Corner     settle_us   power (mW)  function, worst irr (dBc)
+=========  ==========  ==========  =========================
+ss_cold    0.203       8.64        206.5
+tt         0           14.74       236.3
+ss_hot     0.083       12.13       227.0
+ff_cold    0           17.45       226.2
+ff_hot     0           24.67       225.6
+=========  ==========  ==========  =========================
+
+Note that the two kit models do not agree on the capacitance. At 1.35 V of reverse bias the
+noresistor model gives 61 fF at tt, 76 fF at ss_hot and 46 fF at ff_cold, where the regular
+pw2dn gives 78, 90 and 67 fF for the same area and perimeter. The difference is in the area
+term. It hardly matters here, because the follower's output sits at about 100 ohm. At ss_hot
+with the present gain array, the ac bench gives 371.77 MHz of bandwidth with the fixed 80 fF,
+371.78 MHz with the noresistor model and 371.70 MHz with the regular pw2dn (AC only), and the
+load bench gives a phase change of 0.718, 0.718 and 0.716 degrees. With the first gain array
+they are 401.84 MHz and 0.7165 degrees with the fixed 80 fF, and 401.87 MHz and 0.7165 degrees
+with the noresistor model.
+
+The first gain step and the tail impedance
+------------------------------------------
+
+The first netlist's 0 to +3 dB step was its least margin: 2.75 dB at ss_hot against the
+specification's 2.5 dB, and 2.75 to 3.05 dB over the corners, while the later steps stayed
+within 2.97 to 3.13 dB. The cause is the tail's own impedance Z_t, which sits across each half
+of the degeneration. ``sizing/size.py`` puts \|Z_t\| at 100 MHz at 3.1 to 4.2 kohm (r_o of 4 to
+10 kohm with 300 to 370 fF of drain capacitance), only 3.6 to 5.6 times R_S0/2 against the
+plan's 10. With the tails replaced by ideal copies of their own current (a diagnostic run
+only), the 0 dB gain falls by 1.1 dB at ff_cold and 1.5 dB at ss_hot, and the first step
+becomes 3.38 to 3.47 dB over the corners. The segments had been solved with Z_t at tt, so Z_t
+sets the first step, and its spread over the corners (0.3 dB) is the spread of that step. The
+other terms are not the cause. gm times the unit resistance stays between 25 and 28, and n
+between 1.14 and 1.15, at every corner, and the load's r_op moves every code alike.
+
+Larger \|Z_t\| was not reachable within the bias. The tails mirror a 25/1 um diode in the bias
+cell, so they must keep L = 1 um and 20 times its width to keep 1 mA, and a cascode has no room
+at the sources (0.23 V at the ss_cold trough in the hd3 bench). A 400 um tail (0.8 mA) put every step within
+2.85 to 3.12 dB, but the CMFB's controlled load then carries only a quarter of the current, and
+at ff_hot the cmfb bench showed the OTA output device's margin fall from 0.129 V to 0.002 V. At
+300 um the controlled load turned off at ff_hot and the 0 dB gain fell to -1.4 dB. Doubling
+every switch lifted the gains by 0.1 to 0.2 dB but lowered the first step by 0.04 dB, because
+the junctions of the switches that are off also load the sources.
+
+What does help is a higher source voltage, which raises the tail's VDS and r_o, with more gm.
+The pair is now 260/0.35 um (was 200/0.5 um), which lifts the sources by 12 to 33 mV (0.392 V
+at ss_hot, which now meets the plan's 0.38 V). The switches went to 2.4 um per quarter-unit of
+conductance (Ron/R from 3.6 % to 2.4 % at tt) and S4 from 6 to 5.5 units a half. The grid of
+0.25 units is too coarse at S0 and S1 (one quarter moves the 0 dB gain by about 0.7 dB), so
+these three continuous changes were set from the ac bench at every corner, and the grid that
+``sizing/size.py`` prints as its best differs from the netlist, because its gain expression
+leaves out the capacitance at the pair sources. The aim was every step within 3 +/- 0.2 dB at
+every corner and the tt gains within 0.2 dB of 0, 3, 6, 9 and 12 dB. It is met, with little to
+spare at three points (2.816 dB at ss_hot, 3.194 dB at ff_cold and 12.196 dB at tt). The first
+step still spreads by 0.29 dB over the corners. The change centres it, and it does not remove
+the cause.
+
+Gain at 100 MHz and bandwidth at +12 dB of the first netlist, from ``signoff sim
+signoff/iqvga.toml ac --corner C`` on 2026-12-20:
+
+=========  ===========================================  ================================  ===========
+Corner     Gain, codes 0 to 4 (dB)                      Steps (dB)                        Bandwidth
+                                                                                          (MHz)
+=========  ===========================================  ================================  ===========
+tt         -0.188, 2.739, 5.796, 8.826, 11.924          2.927, 3.058, 3.030, 3.098        499.3
+ss_cold    -0.541, 2.338, 5.385, 8.414, 11.510          2.879, 3.047, 3.029, 3.096        427.8
+ss_hot     -0.613, 2.137, 5.102, 8.087, 11.163          2.750, 2.966, 2.984, 3.076        401.8
+ff_cold    0.107, 3.156, 6.281, 9.350, 12.477           3.049, 3.124, 3.069, 3.127        643.7
+ff_hot     0.233, 3.104, 6.098, 9.072, 12.122           2.871, 2.994, 2.974, 3.050        603.3
+=========  ===========================================  ================================  ===========
+
+The same run on the present netlist:
+
+=========  ===========================================  ================================  ===========
+Corner     Gain, codes 0 to 4 (dB)                      Steps (dB)                        Bandwidth
+                                                                                          (MHz)
+=========  ===========================================  ================================  ===========
+tt         -0.083, 2.907, 6.041, 9.167, 12.196          2.990, 3.134, 3.126, 3.029        460.8
+ss_cold    -0.433, 2.481, 5.578, 8.674, 11.666          2.914, 3.097, 3.096, 2.993        396.0
+ss_hot     -0.498, 2.318, 5.361, 8.438, 11.440          2.816, 3.043, 3.077, 3.001        371.8
+ff_cold    0.191, 3.296, 6.490, 9.648, 12.697           3.105, 3.194, 3.158, 3.049        593.1
+ff_hot     0.279, 3.261, 6.373, 9.481, 12.503           2.983, 3.112, 3.108, 3.022        555.2
+=========  ===========================================  ================================  ===========
+
+The other rows were run again on the new array (``signoff sim``, same date). The worst irr of
+30 samples is 43.7 dBc at ss_hot (was 41.2), 45.4 dBc at ss_cold (was 44.1) and 51.7 dBc at tt
+(was 47.9). HD3 is -50.6 dBc at ss_hot (was -50.5) and -54.1 dBc at ss_cold (was -53.9), with
+the least tail margin at ss_hot up from 0.110 V to 0.134 V. Power at tt is 14.74 mW (was
+14.72), the CMFB phase margin is 66.0 degrees at ss_cold and 71.2 degrees at ff_hot (was 67.0
+and 72.0), and the load phase change at ss_hot stays at 0.72 degrees. The bandwidth drops by 30 to
+50 MHz, because the wider pair adds drain capacitance at the core output (the wider switches
+alone left it unchanged), and keeps 72 MHz above the specification's 300 MHz at ss_hot.
