@@ -111,12 +111,41 @@ def label(cell, layer, text, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=TEXT[layer]))
 
 
-# Columns of I from the left, a palindrome as far as the counts allow; Q's are the mirror image.
-# string k: a string of segment k in each band; half: a string in the upper band only;
-# dstring k: one string of four units each side, its switch in the centre channel; dp, dn: R_L.
-ORDER = ["s4", "s0", "s2", "s4", "s3", "d0", "s1",
-         "dn", "dp", "s4", "s3", "half4", "dp", "dn",
-         "d3", "d1", "s3", "s4", "s2", "s0", "s4"]
+# Strings each half as in netlist/gain_array.spice: (strings of two units a side, of four units a side)
+SEGMENTS = {0: (4, 1), 1: (2, 1), 2: (4, 0), 3: (6, 1), 4: (11, 0)}
+LOAD_DLEGS = 4
+
+
+def column_order():
+    """I's columns from the left, a palindrome as far as the counts allow; Q's are the mirror image.
+
+    s<k>: a string of segment k in each band; half<k>: a string in the upper band only;
+    d<k>: one string of four units each side, its switch in the centre channel; dp, dn: R_L.
+    Kinds that come in pairs sit symmetric about the middle, R_L innermost so that its tracks
+    stay short, and the lone kinds in the middle, the strings nearest the centre.
+    """
+    pairs, strings, quarters = [], [], []
+    for segment, (count, dstrings) in SEGMENTS.items():
+        pairs += [f"s{segment}"] * (count // 4)
+        strings += [f"s{segment}"] * (count // 2 % 2) + [f"half{segment}"] * (count % 2)
+        quarters += [f"d{segment}"] * dstrings
+    outer = []
+    kinds = sorted(set(pairs), key=lambda kind: (-pairs.count(kind), kind))
+    while pairs:
+        for kind in kinds:
+            if kind in pairs:
+                pairs.remove(kind)
+                outer.append(kind)
+    loads = ["dn", "dp"] * (LOAD_DLEGS // 4)
+    full = sorted((kind for kind in strings if kind[0] == "s"), key=lambda kind: -int(kind[1:]))
+    halves = [kind for kind in strings if kind[0] == "h"]
+    centre = full[0::2][::-1] + full[1::2]
+    centre = centre[:len(centre) // 2 + 1] + halves + centre[len(centre) // 2 + 1:]
+    centre = quarters[0::2] + centre + quarters[1::2][::-1]
+    return outer + loads + centre + loads[::-1] + outer[::-1]
+
+
+ORDER = column_order()
 GATES = {0: "vdd", 1: "g1", 2: "g2", 3: "g3", 4: "g4"}
 
 PITCH = 2.8
