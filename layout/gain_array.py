@@ -150,11 +150,12 @@ GATES = {0: "vdd", 1: "g1", 2: "g2", 3: "g3", 4: "g4"}
 
 PITCH = 2.8
 JOINT_GAP = 0.6
-TRACK_SPACE = 0.3
+TRACK_SPACE = 0.6
 CHANNEL_MARGIN = 0.5
 WIDE = 1.0
 NARROW = 0.4
 GATE_TRACK = 0.35
+GATE_SPACE = 0.3
 ZONE = 4.8
 
 
@@ -445,7 +446,7 @@ def zone_gate_tracks(zone):
     y = zone_bottom + SWITCH_BASE + 2.85
     for gate in gates:
         tracks[gate] = (y - GATE_TRACK, y)
-        y -= GATE_TRACK + TRACK_SPACE
+        y -= GATE_TRACK + GATE_SPACE
     return tracks
 
 
@@ -454,7 +455,7 @@ BUS_SPACE = 1.0
 
 
 def bus_width(base):
-    return 2.0 if base in ("sp", "sn") else 0.5
+    return 1.0 if base in ("sp", "sn") else 0.5
 
 
 def track_extent(array, net):
@@ -630,7 +631,7 @@ def build():
             for net in (base + "_i", base + "_q"):
                 risers = sorted(group[net], key=lambda r: r[0])
                 riser = risers[0] if net.endswith("_i") else risers[-1]
-                bar(cell, array, net, buses[net], riser, y, 2.0 if base in ("sp", "sn") else 0.6)
+                bar(cell, array, net, buses[net], riser, y, 1.0 if base in ("sp", "sn") else 0.6)
                 reach.setdefault(net, []).append(y)
     draw_buses(cell, array, buses, reach)
 

@@ -44,7 +44,7 @@ GATE_CONTACT_GAP = 0.20  # poly contact to diffusion
 TAP_GAP = 0.40          # diffusion to the tap strip
 TAP_HEIGHT = 0.41
 CHANNEL_GAP = 0.60      # lowest gate contact to the first strap
-STRAP_SPACE = 0.30
+STRAP_SPACE = 0.60
 SLICE_MARGIN = 0.15
 # a met1 wire over every gate and strip needs this much gate length; shorter gates take a bar
 LEAST_ROW_LENGTH = 0.48
@@ -338,10 +338,10 @@ def place(cell, scratch, y0, height, flip):
 
 
 def riser_order(nets, twins):
-    """Order the risers so the Q half mirrors the I half about the vertical centre line."""
-    left = list(nets)
-    right = [twins.get(net, net) for net in reversed(left)]
-    return left + right
+    """One riser a net: I's on the left, the shared nets in the middle, Q's mirrored on the right."""
+    own = [net for net in nets if net.endswith("_i")]
+    shared = [net for net in nets if twins.get(net, net) == net]
+    return own + shared + [twins[net] for net in reversed(own)]
 
 
 def draw_group(cell, origin, rows, width, length, lvt, channel, twins, report, labels,
@@ -404,8 +404,8 @@ def draw_group(cell, origin, rows, width, length, lvt, channel, twins, report, l
     strap_widths = dict(channel)
     for index, net in enumerate(order):
         centre = x0 + (index + 0.5) * pitch
-        # a riser no wider than twice its strap, to keep the outputs' capacitance down
-        half = min(riser_width, 2 * strap_widths[net]) / 2
+        # a riser no wider than its strap, to keep the capacitance down
+        half = min(riser_width, max(strap_widths[net], 0.5)) / 2
         box = rect(cell, "met3", centre - half, y0, centre + half, top)
         risers.setdefault(net, []).append(box)
         bars = list(channel_straps[net]) + (taps if net == "vss" else [])
@@ -482,14 +482,13 @@ def pair_group(cell, origin, fingers=20, finger_width=10.0, length=0.5, rows=2, 
             islands.append([source, gate, drain, gate, source])
         islands.append(dummy)
         slices.append(islands)
-    # Drains next to the row keep their wires short, a source strap between each channel's
-    # two drains and a vss strap between I's and Q's.
+    # Drains next to the row keep their wires short, with a vss strap between I's and Q's.
     # The upside-down slice swaps every I strap with its Q twin, so each net's straps and
     # wires add up alike.
     channel = [
-        ("dn_i", 0.5), ("sn_i", 1.0), ("dp_i", 0.5), ("vss", 0.5), ("dp_q", 0.5), ("sn_q", 1.0),
-        ("dn_q", 0.5), ("sp_i", 1.0), ("inp_i", 0.5), ("inn_i", 0.5), ("inn_q", 0.5),
-        ("inp_q", 0.5), ("sp_q", 1.0),
+        ("dn_i", 0.5), ("dp_i", 0.5), ("vss", 0.5), ("dp_q", 0.5), ("dn_q", 0.5),
+        ("sp_i", 1.0), ("sn_i", 1.0), ("inp_i", 0.5), ("inn_i", 0.5),
+        ("inn_q", 0.5), ("inp_q", 0.5), ("sn_q", 1.0), ("sp_q", 1.0),
     ]
     if report is not None:
         report["grid"] = grid
