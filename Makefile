@@ -10,9 +10,9 @@ FUNCTION_LOG := build/signoff/iqvga.sim.function/spec/function/tt/post.log
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-# function bench at tt, then the per-code table of its post script
+# function bench at tt without mismatch, then the per-code table of its post script
 sim: setup
-	$(SIGNOFF) sim signoff/iqvga.toml function --corner tt
+	$(SIGNOFF) sim signoff/iqvga.toml function --corner tt --samples 0
 	@grep -A5 '^code ' $(FUNCTION_LOG)
 
 check: test layout signoff

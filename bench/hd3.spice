@@ -39,12 +39,12 @@ foreach code 0 1 2 3 4
   reset
 
   * tail saturation voltage at the operating point
+  * Extraction renumbers the tails, so the bias's vbn diode stands in for them. At the operating
+  * point it reads 5.1 to 8.7 mV below the tails' VDSAT over the five corners, schematic or
+  * extracted, so 10 mV is added and the margin printed is at most 5 mV short of the tails' own.
   op
-  let sat_ip = @m.xdut.xcore.xarray.xcore_i.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
-  let sat_in = @m.xdut.xcore.xarray.xcore_i.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
-  let sat_qp = @m.xdut.xcore.xarray.xcore_q.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
-  let sat_qn = @m.xdut.xcore.xarray.xcore_q.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
-  set sat = ( "$&sat_ip" "$&sat_in" "$&sat_qp" "$&sat_qn" )
+  let sat_v = @m.xdut.xcore.xbias.xmn3.msky130_fd_pr__nfet_01v8[vdsat] + 10m
+  set sat = "$&sat_v"
 
   tran 0.2n 300n 0 0.2n
   wrdata hd3_c{$code}.dat v(outp_i) v(outn_i) v(outp_q) v(outn_q)
@@ -52,9 +52,9 @@ foreach code 0 1 2 3 4
   meas tran low_in min v(xdut.xcore.$tail_in) from=100n to=300n
   meas tran low_qp min v(xdut.xcore.$tail_qp) from=100n to=300n
   meas tran low_qn min v(xdut.xcore.$tail_qn) from=100n to=300n
-  let tail_margin_v = min(low_ip - $sat[1], low_in - $sat[2])
+  let tail_margin_v = min(low_ip, low_in) - $sat
   print tail_margin_v
-  let tail_margin_v = min(low_qp - $sat[3], low_qn - $sat[4])
+  let tail_margin_v = min(low_qp, low_qn) - $sat
   print tail_margin_v
 end
 .endc

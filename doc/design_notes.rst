@@ -22,7 +22,9 @@ Tail headroom at the pair sources
 
 With a 120 um pair the sources sat at 0.33 V at tt, leaving little room for the tails at ss_cold
 with the 0 dB swing. The pair was widened to 200 um, which lifts the sources to about 0.36 V at
-tt. The hd3 bench prints the least tail VDS - VDSAT over the cycle to keep watch on it.
+tt. The hd3 bench prints the least tail VDS - VDSAT over the cycle to keep watch on it. The
+extracted array renumbers the tails, so their VDSAT is read from the bias's vbn diode plus 10 mV,
+which covers the 5.1 to 8.7 mV by which the diode reads low at the five corners.
 
 CMFB phase margin
 -----------------

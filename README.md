@@ -50,9 +50,11 @@ condensed from `build/signoff/iqvga/spec/table.md` of that run, made on 2026-12-
 | Verilog-A model against the transistors, gain at 100 MHz | at most 0.25 | | dB | | | | not measured (model not built) |
 | Image rejection from 1 to 200 MHz by the model (stretch) | at least 40 | | dBc | | | | not measured (model not built) |
 
-The function bench runs without mismatch, so its I and Q channels are the same netlist and its
-image rejection is limited only by numerical noise (over 200 dBc). The irr row carries the
-mismatch. The open items are in `signoff/pending`, which CI prints.
+The two whole-circuit rows above come from the function bench's nominal run, where the I and Q
+channels are the same netlist, so their image rejection is limited only by numerical noise (over
+200 dBc). The project's row function_mismatch runs the same bench with five fixed-seed mismatch
+samples at each corner, and the irr row carries 30. The open items are in `signoff/pending`,
+which CI prints.
 
 ## Getting started
 
@@ -60,7 +62,7 @@ On a fresh machine of the project's kind (ngspice, the SKY130 kit under `$PDK_RO
 `signoff` installed), each of these commands does its own set-up:
 
 ```
-make sim      # the function bench at tt: gain, image rejection and output common mode per code
+make sim      # the function bench at tt without mismatch: gain, image rejection and output common mode per code
 make check    # pytest, then signoff run on every configuration in signoff/
 ```
 
