@@ -5,7 +5,8 @@ from pathlib import Path
 
 import gdstk
 
-from transistor_groups import pair_group, tail_group
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from transistor_groups import pair_group, tail_group  # noqa: E402
 
 # layer, datatype
 POLY = (66, 20)

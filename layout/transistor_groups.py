@@ -270,16 +270,6 @@ def draw_tap(cell, x1, x2, y0):
     return rect(cell, "met2", x1, y0, x2, y1)
 
 
-def tap_strip(cell, origin, length, labels=True):
-    """Draw a p-tap strip of the given length tied to a met2 vss bar; return (straps, bbox)."""
-    x0, y0 = origin
-    bar = draw_tap(cell, x0, x0 + length, y0 + 0.125)
-    if labels:
-        label(cell, "met2", "vss", bar)
-    return {"vss": [bar]}, (snap(x0 - 0.125), snap(y0), snap(x0 + length + 0.125),
-                            snap(y0 + TAP_HEIGHT + 0.25))
-
-
 def draw_slice(cell, islands, x0, width, length, lvt, channel, group_width, with_tap, full_metal=()):
     """Draw a strap channel from y = 0, a row above it and, if asked, a tap strip above the row.
 
@@ -483,12 +473,13 @@ def pair_group(cell, origin, fingers=20, finger_width=10.0, length=0.5, rows=2, 
         islands.append(dummy)
         slices.append(islands)
     # Drains next to the row keep their wires short, with a vss strap between I's and Q's.
-    # The upside-down slice swaps every I strap with its Q twin, so each net's straps and
-    # wires add up alike.
+    # The upside-down slice swaps every I strap with its Q twin, and the n side takes Q first,
+    # so each net's straps and wires add up alike although a row holds 7 units of one device
+    # and 6 of its twin.
     channel = [
         ("dn_i", 0.5), ("dp_i", 0.5), ("vss", 0.5), ("dp_q", 0.5), ("dn_q", 0.5),
-        ("sp_i", 1.0), ("sn_i", 1.0), ("inp_i", 0.5), ("inn_i", 0.5),
-        ("inn_q", 0.5), ("inp_q", 0.5), ("sn_q", 1.0), ("sp_q", 1.0),
+        ("sp_i", 1.0), ("sn_q", 1.0), ("inp_i", 0.5), ("inn_q", 0.5),
+        ("inn_i", 0.5), ("inp_q", 0.5), ("sn_i", 1.0), ("sp_q", 1.0),
     ]
     if report is not None:
         report["grid"] = grid
@@ -537,90 +528,3 @@ def tail_group(cell, origin, fingers=50, finger_width=10.0, length=1.0, rows=4, 
         report["grid"] = grid
     return draw_group(cell, origin, slices, finger_width, length, False, channel, IQ_TWINS, report,
                       labels)
-
-
-# midpoint switch
-
-SWITCH_STRIP = 0.29
-SWITCH_CONTACT_GAP = 0.30
-
-
-def switch(cell, origin, fingers=9, finger_width=1.6, length=0.15, strap_width=1.0, nets=None,
-           labels=True):
-    """Draw one midpoint switch (nfet_01v8, source ma, drain mb, gate g) with its tap strip.
-
-    The gates join in a poly bar below the row, contacted under the ma strips. ma leaves
-    upwards to its met2 strap, mb and g downwards to theirs, and the p-tap strip above the ma
-    strap carries the vss strap. nets renames ma, mb, g and vss (a segment's own midpoints and
-    gate pin). Returns (straps, bbox): straps maps each net to its met2 strap.
-    """
-    nets = {"ma": "ma", "mb": "mb", "g": "g", "vss": "vss", **(nets or {})}
-    x0, y0 = origin
-    strips = fingers + 1
-    row_width = strips * SWITCH_STRIP + fingers * length
-    group_width = snap(row_width + 2 * 0.4)
-    row_x = snap(x0 + 0.4)
-
-    # straps below the row, g outermost
-    g_strap = (x0, y0 + SLICE_MARGIN, x0 + group_width, y0 + SLICE_MARGIN + 0.5)
-    mb_bottom = g_strap[3] + STRAP_SPACE
-    mb_strap = (x0, mb_bottom, x0 + group_width, mb_bottom + strap_width)
-    contact_top = snap(mb_strap[3] + CHANNEL_GAP + 0.08 + LICON)
-    row_y = snap(contact_top + SWITCH_CONTACT_GAP)
-    contact_bottom = snap(contact_top - LICON)
-
-    centres = [row_x + index * (SWITCH_STRIP + length) + SWITCH_STRIP / 2 for index in range(strips)]
-    sources = centres[0::2]
-    drains = centres[1::2]
-    rect(cell, "diff", row_x, row_y, row_x + row_width, row_y + finger_width)
-    rect(cell, "nsdm", row_x - 0.125, row_y - 0.125, row_x + row_width + 0.125,
-         row_y + finger_width + 0.125)
-
-    # gates and their bar
-    for index in range(fingers):
-        x = row_x + SWITCH_STRIP + index * (SWITCH_STRIP + length)
-        rect(cell, "poly", x, contact_bottom - 0.08, x + length, row_y + finger_width + 0.13)
-    bar_right = max(sources[-1] + 0.135, row_x + row_width - SWITCH_STRIP)
-    rect(cell, "poly", sources[0] - 0.135, contact_bottom - 0.08, bar_right, contact_top + 0.08)
-    rect(cell, "npc", sources[0] - 0.235, contact_bottom - 0.1, bar_right + 0.1, contact_top + 0.1)
-
-    # source and drain contacts
-    for centre in centres:
-        cuts(cell, "licon", LICON, LICON_SPACE, centre - LICON / 2, row_y + 0.06,
-             centre + LICON / 2, row_y + finger_width - 0.06)
-        rect(cell, "li", centre - LICON / 2, row_y - 0.02, centre + LICON / 2,
-             row_y + finger_width + 0.02)
-        cuts(cell, "mcon", MCON, MCON_SPACE, centre - MCON / 2, row_y - 0.02,
-             centre + MCON / 2, row_y + finger_width + 0.02)
-
-    # ma strap and tap above the row
-    ma_bottom = snap(row_y + finger_width + 0.4)
-    ma_strap = (x0, ma_bottom, x0 + group_width, ma_bottom + strap_width)
-    tap_y = snap(ma_strap[3] + STRAP_SPACE)
-    vss_strap = draw_tap(cell, x0, x0 + group_width, tap_y)
-    for box in (g_strap, mb_strap, ma_strap):
-        rect(cell, "met2", *box)
-
-    def column(x, bottom, top, strap):
-        rect(cell, "met1", x - WIRE / 2, bottom, x + WIRE / 2, top)
-        cuts(cell, "via1", VIA1, VIA1_SPACE, x - VIA1 / 2, strap[1] + VIA1_ENCLOSURE,
-             x + VIA1 / 2, strap[3] - VIA1_ENCLOSURE)
-
-    for x in sources:
-        column(x, row_y - 0.08, ma_strap[3], ma_strap)
-        rect(cell, "licon", x - LICON / 2, contact_bottom, x + LICON / 2, contact_top)
-        rect(cell, "li", x - 0.125, contact_bottom - 0.08, x + 0.125, contact_top + 0.08)
-        rect(cell, "mcon", x - MCON / 2, contact_bottom, x + MCON / 2, contact_top)
-        column(x, g_strap[1], contact_top + 0.06, g_strap)
-    for x in drains:
-        column(x, mb_strap[1], row_y + finger_width + 0.08, mb_strap)
-
-    straps = {
-        nets[net]: [tuple(snap(value) for value in box)]
-        for net, box in (("ma", ma_strap), ("mb", mb_strap), ("g", g_strap), ("vss", vss_strap))
-    }
-    if labels:
-        for net, boxes in straps.items():
-            label(cell, "met2", net, boxes[0])
-    bbox = (snap(x0), snap(y0), snap(x0 + group_width), snap(tap_y + TAP_HEIGHT + SLICE_MARGIN))
-    return straps, bbox
