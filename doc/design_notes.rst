@@ -188,3 +188,70 @@ the least tail margin at ss_hot up from 0.110 V to 0.134 V. Power at tt is 14.74
 and 72.0), and the load phase change at ss_hot stays at 0.72 degrees. The bandwidth drops by 30 to
 50 MHz, because the wider pair adds drain capacitance at the core output (the wider switches
 alone left it unchanged), and keeps 72 MHz above the specification's 300 MHz at ss_hot.
+
+The drawn array: midpoint nets loaded the degeneration
+-------------------------------------------------------
+
+The first drawn array kept the schematic's one switch per segment. Each segment's midpoints
+were gathered on met2 tracks along the channels and taken to the switches beside the array on
+met3 buses, and extraction put about 200 fF on every midpoint net. With a segment switched off,
+each half then shunts its source to ground through its midpoint, so at the 0 dB code the four
+off segments added about a quarter to the conductance of S0. With the array extracted, the tt
+gain at code 0 rose from -0.07 dB to +2.3 dB and the first step fell to 1.3 dB
+(``signoff sim signoff/iqvga.toml ac --corner tt``, 2026-12-20). The schematic now gives every
+string its own midpoint switch (subcircuits ``string`` and ``dstring``), sized by the same rule
+of 2.4 um per quarter unit, and the layout puts each switch in its own column between the two
+halves, so no midpoint net leaves its column. The strings' midpoints sit at one potential, so
+the parallel switches act as one, and ``sizing/size.py`` reads them that way.
+
+The drawn array: I and Q tracks side by side
+--------------------------------------------
+
+The first track order in the channels put each I track next to its Q twin. Extraction then
+coupled dn_i to dn_q by 42 fF and gave dn_q 10 fF more to ground than dn_i, because only one of
+the twins sat next to a vss track, and the run of the irr bench with no mismatch gave 46.8 dBc
+at tt. Each side of a channel now holds I's tracks, a vss shield and Q's tracks in reverse
+order, which the reflection about the array's horizontal axis maps onto itself with I and Q
+exchanged, and the buses of twin nets span the same height. The same run then gave 55.5 to
+76 dBc.
+
+The drawn array: capacitance at the sources and outputs
+-------------------------------------------------------
+
+With the switches in their columns, extraction still put about 670 fF on each pair source and
+270 fF on each core output, against a few fF in the schematic's wire loads. The bandwidth at
++12 dB fell to 264 MHz at tt and the first step to 2.2 dB, because the source capacitance
+shunts R_S0/2 at 100 MHz. Most of it came from the transistor groups, where every finger carried
+met1 along its whole length and every net had two met3 risers and wide straps. The drains of the
+pair, and the drains and sources of the tails, now carry their current in li alone, which adds
+about 20 ohm at a current-source output where it changes nothing. Each net has one riser no
+wider than its strap, the output straps are 0.5 um, the pair's drains lie next to their row
+with vss between I's and Q's, and the R_L columns sit in the middle of the array, so their
+tracks stay short. The output now carries about 131 fF and each source about 430 to 470 fF, and
+the bandwidth at ss_hot rose from 213 to 271 MHz. The specification's 300 MHz and the first
+step still need the gain plan solved with this capacitance (see below).
+
+The drawn array: latch-up distance of the midpoint switches
+-----------------------------------------------------------
+
+The switches inside the array were more than 15 um from any p-tap, which Magic reports as LU.2
+for 174 places. A p-tap now runs across each switch zone just above the switches, in li only so
+that the switches' met1 crosses it, and meets the tap ring at both ends.
+
+The drawn array: pair gates too short for a wire each
+-----------------------------------------------------
+
+The drawing of the transistor groups runs a met1 wire from every gate to its strap, which needs
+at least 0.48 um of gate length for the spacing to the strips beside it. The pair's 0.35 um gates
+are joined instead by a poly bar under their island and contacted once in the gap to its left.
+
+Odd unit counts in the transistor groups
+----------------------------------------
+
+Each tail is 50 fingers, or 25 two-finger units, and the pair's 26 fingers are 13 units, and an
+odd count cannot sit point-symmetric about the group's centre. The placement spends each
+device's last unit on the places nearest the centre, which leaves each tail's centroid about
+0.1 um across and 0.2 um along the fingers from the centre. The pair's rows then hold 7 units of
+one device and 6 of its twin, so the wiring of twin nets cannot be exact mirror images either.
+The upside-down row swaps every I strap with its Q twin and the n side takes Q first, and the
+straps' columns of twin nets then differ by about 0.01 ohm (``tests/test_layout.py``).
