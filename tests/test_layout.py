@@ -6,7 +6,7 @@ import gdstk
 import pytest
 
 from layout import gain_array
-from layout import transistor_groups as groups
+from layout import gain_array as groups
 
 ROOT = Path(__file__).resolve().parent.parent
 PAIR = list(groups.PAIR_DEVICES)
