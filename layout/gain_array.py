@@ -319,16 +319,10 @@ def draw_row(cell, islands, x0, y0, width, length, lvt, full_metal=()):
 
 
 def draw_tap(cell, x1, x2, y0):
-    """Draw a p-tap strip with its met1 and a met2 bar over it; return the met2 bar."""
+    """Draw a p-tap strip with a met2 bar over it; return the met2 bar."""
     y1 = y0 + TAP_HEIGHT
-    box(cell, TAP, x1, y0, x2, y1)
-    box(cell, PSDM, x1 - 0.125, y0 - 0.125, x2 + 0.125, y1 + 0.125)
-    cuts(cell, LICON, LICON_SIZE, LICON_SPACE, x1 + 0.12, y0 + 0.12, x2 - 0.12, y1 - 0.12)
-    box(cell, LI, x1 + 0.04, y0 + 0.04, x2 - 0.04, y1 - 0.04)
-    cuts(cell, MCON, MCON_SIZE, MCON_SPACE, x1 + 0.1, y0 + 0.06, x2 - 0.1, y1 - 0.06)
-    box(cell, MET1, x1, y0, x2, y1)
-    cuts(cell, VIA1, VIA1_SIZE, VIA1_SPACE, x1 + VIA1_ENCLOSURE, y0 + VIA1_ENCLOSURE,
-         x2 - VIA1_ENCLOSURE, y1 - VIA1_ENCLOSURE)
+    tap_strip(cell, x1, y0, x2, y1)
+    cuts(cell, VIA1, VIA1_SIZE, VIA1_SPACE, x1, y0, x2, y1, VIA1_ENCLOSURE)
     return box(cell, MET2, x1, y0, x2, y1)
 
 
@@ -627,7 +621,8 @@ def column_order():
 
 
 ORDER = column_order()
-GATES = {0: "vdd", 1: "g1", 2: "g2", 3: "g3", 4: "g4"}
+# gate of each segment's switches; S0's are always on
+GATE_ORDER = ["vdd", "g1", "g2", "g3", "g4"]
 
 PITCH = 2.8
 JOINT_GAP = 0.6
@@ -665,17 +660,17 @@ def column_units(kind, column, channel):
     if kind.startswith("s") or kind == "half4":
         segment = int(kind[-1])
         upper = string(net("sp"), net("sn"), 0)
-        switches[2] = (GATES[segment], 2)
+        switches[2] = (GATE_ORDER[segment], 2)
         if kind == "half4":
             lower = [("vss", joint(4)), (joint(4), joint(5)), (joint(5), joint(6)), (joint(6), "vss")]
         else:
             lower = string(net("sn"), net("sp"), 4)
-            switches[6] = (GATES[segment], 2)
+            switches[6] = (GATE_ORDER[segment], 2)
     elif kind.startswith("d") and kind[1].isdigit():
         segment = int(kind[1])
         upper = [(net("sp"), joint(0)), (joint(0), joint(1)), (joint(1), joint(2)), (joint(2), joint(3))]
         lower = [(joint(4), joint(5)), (joint(5), joint(6)), (joint(6), joint(7)), (joint(7), net("sn"))]
-        switches[4] = (GATES[segment], 1)
+        switches[4] = (GATE_ORDER[segment], 1)
     else:
         upper = [(net("cm"), joint(0)), (joint(0), joint(1)), (joint(1), joint(2)), (joint(2), net(kind))]
         lower = [(net(kind), joint(3)), (joint(3), joint(4)), (joint(4), joint(5)), (joint(5), net("cm"))]
@@ -902,7 +897,6 @@ class Array:
         cuts(cell, VIA1, 0.15, 0.17, x + 0.2, y1, x + 0.55, y2, 0.085)
 
 
-GATE_ORDER = ["vdd", "g1", "g2", "g3", "g4"]
 SWITCH_X = 0.75
 SWITCH_W = 2.4
 SWITCH_BASE = 1.06
@@ -1066,23 +1060,6 @@ def bar(cell, array, net, bus, riser, y, width=2.0):
     array.straps.append((net, MET4, min(x1, x3), y, max(x2, x4), y + width))
     for x_low, x_high in ((bus[0], bus[1]), (riser[0], riser[2])):
         array.vias.append((net, 3, via_stack(cell, x_low, y, x_high, y + width, 3, 4)))
-
-
-def unit_kinds(array):
-    """Each unit's place and whether it belongs to I, Q or the dummies."""
-    last = array.columns - 1
-    for row, units in enumerate(array.rows):
-        for column in range(array.columns):
-            if row in (0, len(array.rows) - 1) or column in (0, last):
-                kind = "dummy"
-            else:
-                # I at even places of the upper band and odd places of the lower band
-                upper = row <= 4
-                kind = "I" if ((column - 1) % 2 == 0) == upper else "Q"
-            yield array.column_x(column), array.row_y[row], kind
-
-
-Array.units = unit_kinds
 
 
 PAIR = {"fingers": 26, "finger_width": 10.0, "length": 0.35}

@@ -30,9 +30,22 @@ def main():
     for x, y, kind in array.units():
         axes.add_patch(Rectangle((x, y), gain_array.UNIT_W, gain_array.UNIT_H, color=COLOURS[kind], linewidth=0))
 
+    # group names beside the transistor groups
+    pairs = [polygon.bounding_box() for polygon in cell.get_polygons(layer=gain_array.LVTN[0],
+                                                                     datatype=gain_array.LVTN[1])]
+    pair_low = min(y for (_, y), _ in pairs)
+    pair_high = max(y for _, (_, y) in pairs)
+    tails = [polygon.bounding_box() for polygon in cell.get_polygons(layer=gain_array.DIFF[0],
+                                                                     datatype=gain_array.DIFF[1])]
+    tail_high = max(y for _, (_, y) in tails if y < pair_low)
+    axes.text(array.axis, pair_high + 2, "input pairs", ha="center", va="bottom", fontsize=7)
+    axes.text(array.axis, tail_high + 2, "tail sinks", ha="center", va="bottom", fontsize=7)
+    axes.text(array.axis, array.top + 6, "resistor array, midpoint switches between the bands",
+              ha="center", va="bottom", fontsize=7)
+
     (x1, y1), (x2, y2) = cell.bounding_box()
     axes.set_xlim(x1 - 2, x2 + 2)
-    axes.set_ylim(y1 - 2, y2 + 2)
+    axes.set_ylim(y1 - 2, y2 + 12)
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
