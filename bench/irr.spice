@@ -12,6 +12,10 @@ foreach code 0 1 2 3 4
     alterparam c$code=1
   end
   reset
+
+  * Q lags I by 90 degrees, as in use, so that coupling between the channels is seen
+  alter vs_qp acphase = -90
+  alter vs_qn acphase = -90
   ac lin 1 100e6 100e6
 
   * gains referred to the sources behind the 50 ohm resistors
@@ -21,7 +25,7 @@ foreach code 0 1 2 3 4
   let irr_db = db((1+ratio)/(1-ratio))
   print irr_db
 
-  * Both channels get the same drive here, so the phase of h_q/h_i is the phase error itself.
+  * Each gain is referred to its own source, so the phase of h_q/h_i is the phase error itself.
   let amp_error_db = db(ratio)
   let phase_error_deg = 180/pi*cph(ratio)
   print amp_error_db

@@ -75,3 +75,17 @@ The plan expected the follower's output pole at 3.5 GHz or more at tt, from 150 
 drain (400 um wide) and the well junction add about 250 fF to the mixer's 300 fF. The phase at
 100 MHz is still only about 2 degrees, and the load row moves it by 0.7 degrees at most, so the
 sink is left at its size.
+
+I/Q coupling in the drawn gain array
+------------------------------------
+
+The extracted array couples the I and Q channels through about 1.6 pF of wiring capacitance in
+all, the largest parts between the tail nodes (137 fF between the two sp nodes, 163 fF between the two
+sn nodes, 72 and 90 fF across), then between the drains and the S0 midpoints. With the
+channels in quadrature the coupled signal does not cancel, and it is largest at the low-gain
+codes, where the sources swing most. At tt without mismatch, code 0 of the extracted array has
+0.34 dB and 0.66 degrees of I/Q error at 20 MHz (33.8 dBc, the same in the function bench's
+transient and in AC), and 0.48 dB and 6.8 degrees at 100 MHz (23.7 dBc). The irr bench drove
+both channels in phase, where the coupling cancels, and read 46.8 dBc at worst. It now drives Q
+90 degrees behind I, as the function bench's tones are. Drawing the channels' wiring apart is still
+open, an item of ``signoff/pending``.
