@@ -96,7 +96,7 @@ The power-up benches run at every corner with it (``signoff sim signoff/iqvga.to
 given for reference. The regular pw2dn with the same area still stops startup at ss_cold
 with "timestep too small" at 0.98 us.
 
-=========  ==========  ==========  =========================
+=========  ==========  ==========  ==================
 Corner     settle_us   power (mW)  function, worst irr (dBc)
 =========  ==========  ==========  =========================
 ss_cold    0.203       8.64        206.5
@@ -255,3 +255,17 @@ device's last unit on the places nearest the centre, which leaves each tail's ce
 one device and 6 of its twin, so the wiring of twin nets cannot be exact mirror images either.
 The upside-down row swaps every I strap with its Q twin and the n side takes Q first, and the
 straps' columns of twin nets then differ by about 0.01 ohm (``tests/test_layout.py``).
+=======
+I/Q coupling in the drawn gain array
+------------------------------------
+
+The extracted array couples the I and Q channels through about 1.6 pF of wiring capacitance in
+all, the largest parts between the tail nodes (137 fF between the two sp nodes, 163 fF between the two
+sn nodes, 72 and 90 fF across), then between the drains and the S0 midpoints. With the
+channels in quadrature the coupled signal does not cancel, and it is largest at the low-gain
+codes, where the sources swing most. At tt without mismatch, code 0 of the extracted array has
+0.34 dB and 0.66 degrees of I/Q error at 20 MHz (33.8 dBc, the same in the function bench's
+transient and in AC), and 0.48 dB and 6.8 degrees at 100 MHz (23.7 dBc). The irr bench drove
+both channels in phase, where the coupling cancels, and read 46.8 dBc at worst. It now drives Q
+90 degrees behind I, as the function bench's tones are. Drawing the channels' wiring apart is still
+open, an item of ``signoff/pending``.
