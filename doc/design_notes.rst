@@ -255,7 +255,7 @@ device's last unit on the places nearest the centre, which leaves each tail's ce
 one device and 6 of its twin, so the wiring of twin nets cannot be exact mirror images either.
 The upside-down row swaps every I strap with its Q twin and the n side takes Q first, and the
 straps' columns of twin nets then differ by about 0.01 ohm (``tests/test_layout.py``).
-=======
+
 I/Q coupling in the drawn gain array
 ------------------------------------
 
