@@ -75,6 +75,8 @@ def via_stack(cell, x1, y1, x2, y2, bottom, top):
     return count
 
 
+GROUP_GAP = 4.0
+
 # res_high_po unit, w = 2, drawn body 10.94 (extracts as l = 11.1)
 UNIT_W = 2.0
 UNIT_BODY = 10.94
@@ -384,8 +386,8 @@ def place(cell, scratch, y0, height, flip):
 
 
 def riser_order(nets, twins):
-    """One riser a net: I's on the left, the shared nets in the middle, Q's mirrored on the right."""
-    own = [net for net in nets if net.endswith("_i")]
+    """One riser a net: the first of each twin pair on the left, shared nets in the middle, twins mirrored on the right."""
+    own = [net for net in nets if twins.get(net, net) != net and nets.index(net) < nets.index(twins[net])]
     shared = [net for net in nets if twins.get(net, net) == net]
     return own + shared + [twins[net] for net in reversed(own)]
 
@@ -491,71 +493,45 @@ def draw_group(cell, origin, rows, width, length, lvt, channel, twins, report, l
     return risers, bbox
 
 
-# input pairs
+# input pairs and tail sinks, one group for each channel
 
-PAIR_DEVICES = {
-    "ip_i": ("dn_i", "inp_i", "sp_i"),
-    "in_i": ("dp_i", "inn_i", "sn_i"),
-    "ip_q": ("dn_q", "inp_q", "sp_q"),
-    "in_q": ("dp_q", "inn_q", "sn_q"),
-}
-IQ_TWINS = {"sp_i": "sp_q", "sn_i": "sn_q", "dn_i": "dn_q", "dp_i": "dp_q",
-            "inp_i": "inp_q", "inn_i": "inn_q", "vss": "vss"}
-IQ_TWINS.update({q: i for i, q in list(IQ_TWINS.items())})
-DEVICE_TWINS = {"ip_i": "ip_q", "in_i": "in_q", "tp_i": "tp_q", "tn_i": "tn_q"}
-DEVICE_TWINS.update({q: i for i, q in list(DEVICE_TWINS.items())})
-
-
-def pair_group(cell, origin, fingers=20, finger_width=10.0, length=0.5, rows=2, labels=True,
-               report=None):
-    """Draw the four input devices (nfet_01v8_lvt) as one common-centroid group.
+def pair_group(cell, origin, channel, fingers=20, finger_width=13.0, length=0.35, rows=2,
+               labels=True, report=None):
+    """Draw one channel's input devices (nfet_01v8_lvt) as a common-centroid group.
 
     Each device is fingers / 2 two-finger units S G D G S on their own diffusion, with a
-    dummy unit tied to vss at each end of every row. Returns (straps, bbox) as draw_group.
+    dummy unit tied to vss at each end of every row. The p and n devices are twins, so the
+    group is its own mirror image with p and n exchanged. Returns (straps, bbox) as draw_group.
     """
     if fingers % 2:
         raise ValueError("the pair group needs an even finger count")
-    devices = list(PAIR_DEVICES)
+    devices = {"p": (f"dn_{channel}", f"inp_{channel}", f"sp_{channel}"),
+               "n": (f"dp_{channel}", f"inn_{channel}", f"sn_{channel}")}
     units = fingers // 2
-    columns = len(devices) * units // rows
-    grid = common_centroid(devices, units, rows, columns, DEVICE_TWINS)
+    grid = common_centroid(list(devices), units, rows, 2 * units // rows, {"p": "n", "n": "p"})
     dummy = ["vss"] * 5
     slices = []
     for row in grid:
         islands = [dummy]
         for device in row:
-            drain, gate, source = PAIR_DEVICES[device]
+            drain, gate, source = devices[device]
             islands.append([source, gate, drain, gate, source])
         islands.append(dummy)
         slices.append(islands)
-    # Drains next to the row keep their wires short, with a vss strap between I's and Q's.
-    # The upside-down slice swaps every I strap with its Q twin, and the n side takes Q first,
-    # so each net's straps and wires add up alike although a row holds 7 units of one device
-    # and 6 of its twin.
-    channel = [
-        ("dn_i", 0.5), ("dp_i", 0.5), ("vss", 0.5), ("dp_q", 0.5), ("dn_q", 0.5),
-        ("sp_i", 1.0), ("sn_q", 1.0), ("inp_i", 0.5), ("inn_q", 0.5),
-        ("inn_i", 0.5), ("inp_q", 0.5), ("sn_i", 1.0), ("sp_q", 1.0),
-    ]
+    # Drains next to the row keep their wires short. The upside-down slice swaps every p
+    # strap with its n twin, so each net's straps and wires add up alike.
+    nets = {name: f"{name}_{channel}" for name in ("dn", "dp", "sp", "sn", "inp", "inn")}
+    strap_list = [(nets["dn"], 0.5), (nets["dp"], 0.5), (nets["sp"], 1.0), (nets["sn"], 1.0),
+                  (nets["inp"], 0.5), (nets["inn"], 0.5), ("vss", 0.5)]
     if report is not None:
         report["grid"] = grid
-    return draw_group(cell, origin, slices, finger_width, length, True, channel, IQ_TWINS, report,
-                      labels, full_metal=("sp_i", "sn_i", "sp_q", "sn_q"))
+    return draw_group(cell, origin, slices, finger_width, length, True, strap_list, pn_twins(channel),
+                      report, labels, full_metal=(nets["sp"], nets["sn"]))
 
 
-# tail sinks
-
-TAIL_DEVICES = {
-    "tp_i": "sp_i",
-    "tn_i": "sn_i",
-    "tp_q": "sp_q",
-    "tn_q": "sn_q",
-}
-
-
-def tail_group(cell, origin, fingers=50, finger_width=10.0, length=1.0, rows=4, dummies=2,
+def tail_group(cell, origin, channel, fingers=40, finger_width=12.5, length=1.0, rows=4, dummies=2,
                labels=True, report=None):
-    """Draw the four tail sinks (nfet_01v8, gate vbn, source vss) as one common-centroid group.
+    """Draw one channel's two tail sinks (nfet_01v8, gate vbn, source vss) as a common-centroid group.
 
     Every row is one diffusion S G D G S G D ..., each drain between two gates of one device
     and every source at vss, with `dummies` gates tied to vss at both ends. Returns
@@ -563,27 +539,31 @@ def tail_group(cell, origin, fingers=50, finger_width=10.0, length=1.0, rows=4, 
     """
     if fingers % 2:
         raise ValueError("the tail group needs an even finger count")
-    devices = list(TAIL_DEVICES)
+    devices = {"p": f"sp_{channel}", "n": f"sn_{channel}"}
     units = fingers // 2
-    columns = len(devices) * units // rows
-    grid = common_centroid(devices, units, rows, columns, DEVICE_TWINS)
+    grid = common_centroid(list(devices), units, rows, 2 * units // rows, {"p": "n", "n": "p"})
     ends = ["vss", "vss"] * dummies
     slices = []
     for row in grid:
         island = ["vss"] + ends
         for device in row:
-            island += ["vbn", TAIL_DEVICES[device], "vbn", "vss"]
+            island += ["vbn", devices[device], "vbn", "vss"]
         island += ends
         slices.append([island])
-    channel = [
-        ("vbn", 0.5),
-        ("sp_i", 1.0), ("sp_q", 1.0), ("sn_q", 1.0), ("sn_i", 1.0),
-        ("vss", 1.0),
-    ]
+    strap_list = [("vbn", 0.5), (f"sp_{channel}", 1.0), (f"sn_{channel}", 1.0), ("vss", 1.0)]
     if report is not None:
         report["grid"] = grid
-    return draw_group(cell, origin, slices, finger_width, length, False, channel, IQ_TWINS, report,
-                      labels)
+    return draw_group(cell, origin, slices, finger_width, length, False, strap_list, pn_twins(channel),
+                      report, labels)
+
+
+def pn_twins(channel):
+    """Each p-side net of a channel with its n-side twin, both ways."""
+    twins = {}
+    for p_net, n_net in (("sp", "sn"), ("dn", "dp"), ("inp", "inn")):
+        twins[f"{p_net}_{channel}"] = f"{n_net}_{channel}"
+        twins[f"{n_net}_{channel}"] = f"{p_net}_{channel}"
+    return twins
 
 
 # Strings each half as in netlist/gain_array.spice: (strings of two units a side, of four units a side)
@@ -639,12 +619,14 @@ def track_width(net):
     return WIDE if net.split("_")[0] in ("sp", "sn") else NARROW
 
 
-def column_units(kind, column, channel):
+def column_units(kind, column, channel, flip=False):
     """Units of one column from the top (top net, bottom net), and its switches by gap.
 
     Gaps are numbered from the top: 0 is the top channel, 2 and 6 the middle channels of the
     upper and lower bands, 4 the centre channel and 8 the bottom channel. The lower band is
-    the upper band turned upside down, so each string has its twin in the same column.
+    the upper band turned upside down, so each string has its twin in the same column. A
+    flipped string has sn at the top; every second string is flipped, so that each channel
+    side meets as many sp as sn stubs of the other channel and their coupling cancels.
     """
     def net(name):
         return f"{name}_{channel}"
@@ -656,20 +638,21 @@ def column_units(kind, column, channel):
         return [(top, joint(first)), (joint(first), joint(first + 1)),
                 (joint(first + 2), joint(first + 3)), (joint(first + 3), bottom)]
 
+    first, second = (net("sn"), net("sp")) if flip else (net("sp"), net("sn"))
     switches = {}
-    if kind.startswith("s") or kind == "half4":
+    if kind.startswith("s") or kind.startswith("half"):
         segment = int(kind[-1])
-        upper = string(net("sp"), net("sn"), 0)
+        upper = string(first, second, 0)
         switches[2] = (GATE_ORDER[segment], 2)
-        if kind == "half4":
+        if kind.startswith("half"):
             lower = [("vss", joint(4)), (joint(4), joint(5)), (joint(5), joint(6)), (joint(6), "vss")]
         else:
-            lower = string(net("sn"), net("sp"), 4)
+            lower = string(second, first, 4)
             switches[6] = (GATE_ORDER[segment], 2)
     elif kind.startswith("d") and kind[1].isdigit():
         segment = int(kind[1])
-        upper = [(net("sp"), joint(0)), (joint(0), joint(1)), (joint(1), joint(2)), (joint(2), joint(3))]
-        lower = [(joint(4), joint(5)), (joint(5), joint(6)), (joint(6), joint(7)), (joint(7), net("sn"))]
+        upper = [(first, joint(0)), (joint(0), joint(1)), (joint(1), joint(2)), (joint(2), joint(3))]
+        lower = [(joint(4), joint(5)), (joint(5), joint(6)), (joint(6), joint(7)), (joint(7), second)]
         switches[4] = (GATE_ORDER[segment], 1)
     else:
         upper = [(net("cm"), joint(0)), (joint(0), joint(1)), (joint(1), joint(2)), (joint(2), net(kind))]
@@ -694,13 +677,15 @@ def grid():
     switches = {}
     dummies = {(row, column) for row in (0, 9) for column in range(width)}
     dummies |= {(row, column) for row in range(10) for column in (0, width - 1)}
+    strings = [index for index, kind in enumerate(ORDER) if kind not in ("dp", "dn")]
     for index, kind in enumerate(ORDER):
+        flip = index in strings and strings.index(index) % 2 == 1
         for place, channel in ((2 * index, "i"), (active - 1 - 2 * index, "q")):
             column = place + 1
-            units, column_switches = column_units(kind, column, channel)
+            units, column_switches = column_units(kind, column, channel, flip)
             for row, unit in enumerate(units):
                 rows[row + 1][column] = unit
-                if kind == "half4" and row >= 4:
+                if kind.startswith("half") and row >= 4:
                     dummies.add((row + 1, column))
             for gap, switch_kind in column_switches.items():
                 switches[gap, column] = switch_kind
@@ -1044,12 +1029,26 @@ def strap_report(array, nets):
     return worst
 
 
-def place_group(cell, draw, centre_x, bottom):
-    """Draw a transistor group centred at centre_x with its lowest edge at bottom."""
-    scratch = gdstk.Cell("measure")
-    _, (x1, y1, x2, y2) = draw(scratch, (0, 0))
-    risers, bbox = draw(cell, (snap(centre_x - (x2 - x1) / 2), snap(bottom)))
-    return risers, bbox
+def place_twins(cell, draw, axis, bottom, gap=GROUP_GAP):
+    """Draw I's group left of the axis and Q's as its mirror image; return their risers and joint box.
+
+    Q's group is drawn with its own nets at I's place and then mirrored, so the two are exact
+    mirror images however the drawing rounds.
+    """
+    _, (x1, y1, x2, y2) = draw(gdstk.Cell("measure"), (0, 0), "i")
+    origin = (snap(axis - gap / 2 - (x2 - x1)), snap(bottom))
+    risers, (left, low, right, high) = draw(cell, origin, "i")
+    scratch = gdstk.Cell("twin")
+    twin_risers, _ = draw(scratch, origin, "q")
+    for polygon in scratch.polygons:
+        cell.add(polygon.mirror((axis, 0), (axis, 1)))
+    for text in scratch.labels:
+        x, y = text.origin
+        cell.add(gdstk.Label(text.text, (snap(2 * axis - x), y), layer=text.layer, texttype=text.texttype))
+    for net, boxes in twin_risers.items():
+        mirrored = [(snap(2 * axis - bx2), by1, snap(2 * axis - bx1), by2) for bx1, by1, bx2, by2 in boxes]
+        risers[net] = risers.get(net, []) + mirrored
+    return risers, (left, low, snap(2 * axis - left), high)
 
 
 def bar(cell, array, net, bus, riser, y, width=2.0):
@@ -1062,20 +1061,25 @@ def bar(cell, array, net, bus, riser, y, width=2.0):
         array.vias.append((net, 3, via_stack(cell, x_low, y, x_high, y + width, 3, 4)))
 
 
-PAIR = {"fingers": 26, "finger_width": 10.0, "length": 0.35}
-TAIL = {"fingers": 50, "finger_width": 10.0, "length": 1.0}
-GROUP_GAP = 3.0
+PAIR = {"fingers": 20, "finger_width": 13.0, "length": 0.35}
+TAIL = {"fingers": 40, "finger_width": 12.5, "length": 1.0}
 
 
 def build():
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell("gain_array")
 
-    # transistor groups under the array, centred on its axis
-    probe = Array(gdstk.Cell("measure"), 0, 0)
-    centre = (probe.left + probe.right) / 2
-    tails, tail_box = place_group(cell, lambda c, o: tail_group(c, o, **TAIL), centre, 0)
-    pairs, pair_box = place_group(cell, lambda c, o: pair_group(c, o, **PAIR), centre, tail_box[3] + GROUP_GAP)
+    # transistor groups under the array, I's left of its axis and Q's mirrored
+    axis = Array(gdstk.Cell("measure"), 0, 0).axis
+    tails, tail_box = place_twins(cell, lambda c, o, channel: tail_group(c, o, channel, **TAIL), axis, 0)
+    pairs, pair_box = place_twins(cell, lambda c, o, channel: pair_group(c, o, channel, **PAIR), axis,
+                                  tail_box[3] + GROUP_GAP)
+
+    # the bias line joins the two tail groups across the axis
+    first, second = sorted(tails["vbn"], key=lambda riser: riser[0])
+    box(cell, MET4, first[0], tail_box[3] - 2.0, second[2], tail_box[3] - 1.0)
+    for riser in (first, second):
+        via_stack(cell, riser[0], tail_box[3] - 2.0, riser[2], tail_box[3] - 1.0, 3, 4)
 
     strip = pair_box[3] + GROUP_GAP
     array = Array(cell, 0, strip + RING + RING_GAP)

@@ -9,13 +9,13 @@ xcore_q inp_q inn_q dp_q dn_q cm_q g1 g2 g3 g4 vbn vdd vss gain_core
 
 * input pair, drains crossed so dp follows inp
 * 1 mA each; W/L=260/0.35 lifts the sources, so the tails sit at a higher VDS and r_o
-xmp dn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=260 l=0.35 nf=26 ad=40.6 as=40.6 pd=288.1 ps=288.1
-xmn dp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=260 l=0.35 nf=26 ad=40.6 as=40.6 pd=288.1 ps=288.1
+xmp dn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=260 l=0.35 nf=20 ad=41.6 as=83.2 pd=266.4 ps=532.8
+xmn dp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=260 l=0.35 nf=20 ad=41.6 as=83.2 pd=266.4 ps=532.8
 
 * split tails, 20x the vbn diode
 * VDSAT 0.12 V at 1 mA; L=1 for the tail impedance across the degeneration
-xmtp sp vbn vss vss sky130_fd_pr__nfet_01v8 w=500 l=1 nf=50 ad=75.4 as=75.4 pd=535.1 ps=535.1
-xmtn sn vbn vss vss sky130_fd_pr__nfet_01v8 w=500 l=1 nf=50 ad=75.4 as=75.4 pd=535.1 ps=535.1
+xmtp sp vbn vss vss sky130_fd_pr__nfet_01v8 w=500 l=1 nf=40 ad=72.5 as=76.1 pd=511.6 ps=537.2
+xmtn sn vbn vss vss sky130_fd_pr__nfet_01v8 w=500 l=1 nf=40 ad=72.5 as=76.1 pd=511.6 ps=537.2
 
 * degeneration, S0 always on, one midpoint switch for each string pair
 xs0 sp sn vdd vss seg0
