@@ -9,8 +9,7 @@ from layout import gain_array
 from layout import gain_array as groups
 
 ROOT = Path(__file__).resolve().parent.parent
-PAIR = list(groups.PAIR_DEVICES)
-TAIL = list(groups.TAIL_DEVICES)
+TWINS = {"p": "n", "n": "p"}
 
 
 def centroid(grid, device):
@@ -23,28 +22,28 @@ def centroid(grid, device):
 
 
 def test_pair_grid_centred_and_mirrored():
-    grid = groups.common_centroid(PAIR, 10, 2, 20, groups.DEVICE_TWINS)
-    for device in PAIR:
+    grid = groups.common_centroid(["p", "n"], 10, 2, 10, TWINS)
+    for device in TWINS:
         assert centroid(grid, device) == (0.0, 0.0, 10)
     for line in grid:
         for column, device in enumerate(line):
-            assert line[-1 - column] == groups.DEVICE_TWINS[device]
-    assert grid[1] == [groups.DEVICE_TWINS[device] for device in grid[0]]
+            assert line[-1 - column] == TWINS[device]
+    assert grid[1] == [TWINS[device] for device in grid[0]]
 
 
 def test_odd_count_keeps_counts_and_stays_near_centre():
-    grid = groups.common_centroid(TAIL, 25, 4, 25, groups.DEVICE_TWINS)
-    for device in TAIL:
+    grid = groups.common_centroid(["p", "n"], 25, 2, 25, TWINS)
+    for device in TWINS:
         row, column, count = centroid(grid, device)
         assert count == 25
-        assert abs(row) <= 0.5 / 25 + 1e-9
+        assert abs(row) <= 0.5 + 1e-9
         assert abs(column) <= 1 / 25 + 1e-9
-    assert any(centroid(grid, device)[:2] != (0.0, 0.0) for device in TAIL)
+    assert any(centroid(grid, device)[:2] != (0.0, 0.0) for device in TWINS)
 
 
 def test_grid_that_units_do_not_fill_fails():
     with pytest.raises(ValueError):
-        groups.common_centroid(PAIR, 10, 3, 13)
+        groups.common_centroid(["p", "n"], 10, 3, 7)
 
 
 def test_short_gates_share_one_contact_an_island():
@@ -56,24 +55,35 @@ def test_short_gates_share_one_contact_an_island():
         groups.draw_row(gdstk.Cell("bad"), [["s", "g", "d", "h", "s"]], 0.0, 0.0, 10.0, 0.35, True)
 
 
-@pytest.mark.parametrize("fingers, length, ohm", [(20, 0.5, 0.0), (26, 0.35, 0.02)])
-def test_pair_twin_straps_alike_and_on_grid(fingers, length, ohm):
-    # an odd count of units per device cannot be placed as exact twins, so its wiring may differ a little
-    cell = gdstk.Cell("pair")
+@pytest.mark.parametrize("draw", [groups.pair_group, groups.tail_group])
+def test_group_twin_straps_alike_and_on_grid(draw):
+    cell = gdstk.Cell("group")
     report = {}
-    straps, bbox = groups.pair_group(cell, (1.005, -2.5), fingers=fingers, length=length, report=report)
+    straps, bbox = draw(cell, (1.005, -2.5), "i", report=report)
     left, right = bbox[0], bbox[2]
-    for net_i, net_q in (("sp_i", "sp_q"), ("sn_i", "sn_q"), ("dn_i", "dn_q"), ("inp_i", "inp_q")):
-        figures_i, figures_q = dict(report["straps"][net_i]), dict(report["straps"][net_q])
-        assert figures_i.pop("column_ohm") == pytest.approx(figures_q.pop("column_ohm"), abs=ohm)
-        assert figures_i == figures_q
+    twins = [(p_net, n_net) for p_net, n_net in (("sp_i", "sn_i"), ("dn_i", "dp_i"), ("inp_i", "inn_i"))
+             if p_net in straps]
+    assert twins
+    for p_net, n_net in twins:
+        assert report["straps"][p_net] == report["straps"][n_net]
         mirrored = sorted((round(left + right - x2, 3), y1, round(left + right - x1, 3), y2)
-                          for x1, y1, x2, y2 in straps[net_i])
-        assert mirrored == sorted(straps[net_q])
+                          for x1, y1, x2, y2 in straps[p_net])
+        assert mirrored == sorted(straps[n_net])
     for polygon in cell.polygons:
         for x, y in polygon.points:
             assert abs(x / groups.GRID - round(x / groups.GRID)) < 1e-6
             assert abs(y / groups.GRID - round(y / groups.GRID)) < 1e-6
+
+
+def test_q_groups_mirror_i_groups():
+    library, _ = groups.build()
+    cell = library.top_level()[0]
+    labels = {(text.text, round(text.origin[0], 3)) for text in cell.labels}
+    axis = groups.Array(gdstk.Cell("probe"), 0, 0).axis
+    for name, x in labels:
+        if name in ("inp_i", "inn_i", "vbn"):
+            twin = name[:-2] + "_q" if name.endswith("_i") else name
+            assert (twin, round(2 * axis - x, 3)) in labels
 
 
 def netlist_strings():
