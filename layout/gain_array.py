@@ -607,12 +607,19 @@ GATE_ORDER = ["vdd", "g1", "g2", "g3", "g4"]
 PITCH = 2.8
 JOINT_GAP = 0.6
 TRACK_SPACE = 0.6
+OUTPUT_SPACE = 1.5
 CHANNEL_MARGIN = 0.5
 WIDE = 1.0
 NARROW = 0.4
 GATE_TRACK = 0.35
 GATE_SPACE = 0.3
 ZONE = 4.8
+
+
+def track_space(order, index):
+    """Space below a track; the core outputs keep further from their neighbours."""
+    pair = order[index:index + 2]
+    return OUTPUT_SPACE if any(net[:2] in ("dp", "dn") for net in pair) else TRACK_SPACE
 
 
 def track_width(net):
@@ -758,18 +765,18 @@ class Array:
             placed = []
             zone = None
             y -= CHANNEL_MARGIN if upper else 0.0
-            for net in upper:
+            for index, net in enumerate(upper):
                 placed.append(("upper", net, y - track_width(net), y))
-                y -= track_width(net) + TRACK_SPACE
+                y -= track_width(net) + track_space(upper, index)
             if gates:
                 y -= 0.0 if not upper else TRACK_SPACE
                 zone = (y - ZONE, y, [GATE_ORDER[index] for index in gates])
                 y -= ZONE
             if lower:
                 y -= TRACK_SPACE
-            for net in lower:
+            for index, net in enumerate(lower):
                 placed.append(("lower", net, y - track_width(net), y))
-                y -= track_width(net) + TRACK_SPACE
+                y -= track_width(net) + track_space(lower, index)
             y -= (CHANNEL_MARGIN - TRACK_SPACE) if lower else 0.0
             layout.append((placed, zone))
         shift = y0 - y
@@ -910,8 +917,8 @@ def zone_gate_tracks(zone):
     return tracks
 
 
-BUS_NETS = ["dp", "sp", "dn", "sn", "cm"]
-BUS_SPACE = 1.0
+BUS_NETS = ["dp", "cm", "dn", "sp", "sn"]
+BUS_SPACE = 2.0
 
 
 def bus_width(base):
