@@ -1,5 +1,10 @@
 * rig: IP with its baseband sources and mixer load
 .include netlist/iqvga.spice
+* the cells a configuration does not list, as schematics
+.include netlist/pin_buffer.spice
+.include netlist/bias.spice
+.include netlist/load_cmfb.spice
+.include netlist/follower.spice
 
 * baseband sources, 50 ohm each side at 1.05 V; I is a cosine, Q a sine
 * Benches refer every gain to the source voltage (sip - sin), not to the IP's pins, so that a
