@@ -259,13 +259,26 @@ straps' columns of twin nets then differ by about 0.01 ohm (``tests/test_layout.
 I/Q coupling in the drawn gain array
 ------------------------------------
 
-The extracted array couples the I and Q channels through about 1.6 pF of wiring capacitance in
-all, the largest parts between the tail nodes (137 fF between the two sp nodes, 163 fF between the two
-sn nodes, 72 and 90 fF across), then between the drains and the S0 midpoints. With the
-channels in quadrature the coupled signal does not cancel, and it is largest at the low-gain
-codes, where the sources swing most. At tt without mismatch, code 0 of the extracted array has
-0.34 dB and 0.66 degrees of I/Q error at 20 MHz (33.8 dBc, the same in the function bench's
+The drawn array first coupled the I and Q channels through about 1.6 pF of wiring capacitance
+in all, the largest parts between the pair sources (137 fF between the two sp nodes, 163 fF
+between the two sn nodes, 72 and 90 fF across). At the low-gain codes the sources carry almost
+the whole input, so a current coupled in there is scaled by R_S0 and the error is large. With the
+channels in quadrature it does not cancel. At tt without mismatch, code 0 of the extracted array
+had 0.34 dB and 0.66 degrees of I/Q error at 20 MHz (33.8 dBc, the same in the function bench's
 transient and in AC), and 0.48 dB and 6.8 degrees at 100 MHz (23.7 dBc). The irr bench drove
 both channels in phase, where the coupling cancels, and read 46.8 dBc at worst. It now drives Q
-90 degrees behind I, as the function bench's tones are. Drawing the channels' wiring apart is still
-open, an item of ``signoff/pending``.
+90 degrees behind I, as the function bench's tones are.
+
+Two changes to the layout removed it. The pair and tail groups had interdigitated the devices
+of both channels, so I's and Q's sources shared straps, risers and neighbouring fingers. Each
+channel now has its own pair group and tail group, common-centroid between its p and n devices,
+and Q's groups are the mirror images of I's about the array's axis. In the array, every
+channel side had I's and Q's tracks crossed by the other channel's stubs, and all the stubs of a
+side were sp or all sn, so the direct couplings (sp to sp, sn to sn) far outweighed the crossed
+ones (sp to sn). Every second string is now flipped, with sn at the top, and each channel side
+meets as many sp as sn stubs of the other channel. The differential current that Q's sources
+couple into I's then cancels. After both changes the direct and crossed couplings come to 48.0
+and 46.6 fF, and the irr bench with no mismatch gives 63.0 to 71.8 dBc at tt (``signoff sim
+signoff/gain_array.toml array --corner tt --samples 0``, 2026-12-20), from 32.8 dBc before the
+flip.
+

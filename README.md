@@ -8,10 +8,10 @@ thermometer pins.
 
 Each channel is an nfet_01v8_lvt differential pair with split tails and a res_high_po
 degeneration array across its sources. The array has five segments (S0 always on, S1 to S4
-switched by the pins), each made of two equal halves with an NMOS switch at the midpoint, which
-is a virtual ground. Every switch is sized so that Ron/R is the same in every segment, so the
-steps hold whatever Ron does. Every gain-setting resistor is built from one 2 kohm res_high_po
-unit. The load is a pfet_01v8_lvt pair with R_L across it, whose centre tap feeds a
+switched by the pins), each a set of parallel strings of two equal halves with an NMOS switch at
+the string's midpoint, which is a virtual ground. Every switch is sized so that Ron/R is the same
+in every string, so the steps hold whatever Ron does. Every gain-setting resistor is built from
+one 2 kohm res_high_po unit. The load is a pfet_01v8_lvt pair with R_L across it, whose centre tap feeds a
 five-transistor CMFB amplifier. Body-tied lvt source followers in their own p-wells drive the
 mixer. One constant-gm bias on the pair's own device type serves both channels, and the output
 common-mode reference is vdd/4 plus the VGS of a replica follower.
@@ -67,7 +67,9 @@ make check    # pytest, then signoff run on every configuration in signoff/
 ```
 
 `make sizing` rebuilds the gm/ID tables and prints the sizing (`sizing/size.py`), the resistor
-unit check and the follower's AC run.
+unit check and the follower's AC run. `make layout` draws the gain array into
+`build/gds/gain_array.gds` and prints the I-Q difference of its source straps, and `make plot`
+redraws `doc/gain_array.png` from it.
 
 ## Sign-off
 
@@ -84,6 +86,7 @@ that everything that failed is on the pending list in `signoff/pending`.
 | `bench/` | ngspice decks, one per bench, with the shared rig (sources and mixer load) and static pins |
 | `measure/` | FFT harmonics, image rejection from I and Q waveforms, the start-up figure, and the post scripts of the hd3, function and startup benches |
 | `sizing/` | gm/ID sweeps and tables, the resistor unit check, the follower AC run, and the budget solver |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` |
-| `doc/` | The design review table and the design notes |
+| `layout/` | The gdstk script of the gain array and the script of its plot |
+| `signoff/` | The sign-off configurations (the whole IP, and the drawn array), the locked limits and the pending list |
+| `tests/` | pytest tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | The design review table, the design notes and the plot of the drawn array |
