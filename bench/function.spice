@@ -18,11 +18,15 @@ rt2 pt2 t2 1k
 rt3 pt3 t3 1k
 rt4 pt4 t4 1k
 
+* Gear integration and the KLU solver: with the drawn array extracted, the trapezoidal rule and
+* the default solver took about 13 minutes a run, and these about a quarter of that.
+.options method=gear klu
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.25n 7.2u 0 0.25n uic
+tran 0.5n 7.2u 0 0.5n uic
 
 * headroom of the loads and of the tail and follower sinks
 * Once the array is extracted, signoff renames a path that starts at xarray (xcore_i.sp becomes

@@ -521,8 +521,8 @@ def pair_group(cell, origin, channel, fingers=20, finger_width=13.0, length=0.35
     # Drains next to the row keep their wires short. The upside-down slice swaps every p
     # strap with its n twin, so each net's straps and wires add up alike.
     nets = {name: f"{name}_{channel}" for name in ("dn", "dp", "sp", "sn", "inp", "inn")}
-    strap_list = [(nets["dn"], 0.5), (nets["dp"], 0.5), (nets["sp"], 1.0), (nets["sn"], 1.0),
-                  (nets["inp"], 0.5), (nets["inn"], 0.5), ("vss", 0.5)]
+    strap_list = [(nets["dn"], 0.5), (nets["dp"], 0.5), (nets["sp"], 1.0), (nets["inp"], 0.5),
+                  (nets["inn"], 0.5), (nets["sn"], 1.0), ("vss", 0.5)]
     if report is not None:
         report["grid"] = grid
     return draw_group(cell, origin, slices, finger_width, length, True, strap_list, pn_twins(channel),
@@ -550,7 +550,7 @@ def tail_group(cell, origin, channel, fingers=40, finger_width=12.5, length=1.0,
             island += ["vbn", devices[device], "vbn", "vss"]
         island += ends
         slices.append([island])
-    strap_list = [("vbn", 0.5), (f"sp_{channel}", 1.0), (f"sn_{channel}", 1.0), ("vss", 1.0)]
+    strap_list = [(f"sp_{channel}", 1.0), ("vbn", 0.5), (f"sn_{channel}", 1.0), ("vss", 1.0)]
     if report is not None:
         report["grid"] = grid
     return draw_group(cell, origin, slices, finger_width, length, False, strap_list, pn_twins(channel),
@@ -609,7 +609,7 @@ JOINT_GAP = 0.6
 TRACK_SPACE = 0.6
 OUTPUT_SPACE = 1.5
 CHANNEL_MARGIN = 0.5
-WIDE = 1.0
+WIDE = 0.5
 NARROW = 0.4
 GATE_TRACK = 0.35
 GATE_SPACE = 0.3
@@ -710,7 +710,8 @@ def is_joint(net):
     return net[0] in "jd" and net[:2] not in ("dp", "dn")
 
 
-NET_ORDER = ["vss", "sp", "dp", "sn", "dn", "cm"]
+# each source apart from its twin across the degeneration
+NET_ORDER = ["vss", "sp", "dp", "cm", "dn", "sn"]
 
 
 def net_key(net):
@@ -922,7 +923,7 @@ BUS_SPACE = 2.0
 
 
 def bus_width(base):
-    return 1.0 if base in ("sp", "sn") else 0.5
+    return 0.6 if base in ("sp", "sn") else 0.5
 
 
 def track_extent(array, net):
@@ -1101,7 +1102,7 @@ def build():
             for net in (base + "_i", base + "_q"):
                 risers = sorted(group[net], key=lambda r: r[0])
                 riser = risers[0] if net.endswith("_i") else risers[-1]
-                bar(cell, array, net, buses[net], riser, y, 1.0 if base in ("sp", "sn") else 0.6)
+                bar(cell, array, net, buses[net], riser, y, 0.6)
                 reach.setdefault(net, []).append(y)
     draw_buses(cell, array, buses, reach)
 
