@@ -593,7 +593,7 @@ def tail_group(cell, origin, fingers=50, finger_width=10.0, length=1.0, rows=4, 
 
 
 # Strings each half as in netlist/gain_array.spice: (strings of two units a side, of four units a side)
-SEGMENTS = {0: (4, 1), 1: (2, 1), 2: (4, 0), 3: (6, 1), 4: (11, 0)}
+SEGMENTS = {0: (4, 0), 1: (2, 2), 2: (4, 1), 3: (6, 1), 4: (11, 0)}
 LOAD_DLEGS = 4
 
 

@@ -18,6 +18,7 @@ FINGERS = 1
 DEVICES = [
     ("nfet_01v8_lvt", 0.35),
     ("nfet_01v8_lvt", 0.5),
+    ("pfet_01v8_lvt", 0.35),
     ("pfet_01v8_lvt", 0.5),
     ("pfet_01v8_lvt", 1.0),
     ("nfet_01v8", 0.15),

@@ -16,6 +16,12 @@ import res_unit  # noqa: E402
 import tables  # noqa: E402
 
 NETLIST = kit.ROOT / "netlist"
+EXTRACTED = kit.ROOT / "build" / "extracted" / "gain_array.spice"
+EXTRACT_COMMAND = "signoff extract signoff/gain_array.toml gain_array"
+# I's pair sources in the extracted array; Q's mirror them
+SOURCE_NETS = ("xcore_i_sp", "xcore_i_sn")
+OUTPUT_NETS = ("dp_i", "dn_i")
+SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 KIT_PREFIX = "sky130_fd_pr__"
 UNIT_MODEL = KIT_PREFIX + "res_high_po"
 
@@ -29,6 +35,8 @@ LEG_UNITS = 2
 DLEG_UNITS = 4
 # one switch finger of this width per quarter-unit of half conductance
 FINGER = 2.4
+# the one segment whose strings the array may draw singly
+LONE_SEGMENT = 4
 
 # design targets
 STEP_ERROR_MAX = 0.1
@@ -72,12 +80,19 @@ def grid_segments(totals, grid=GRID):
     return halves
 
 
-def legs_and_dlegs(conductance):
-    """Return (legs, dlegs) of one half of a segment, legs of 2 units taking all they can."""
+def legs_and_dlegs(conductance, lone=False):
+    """Return (legs, dlegs) of one half of a segment.
+
+    The array draws the strings two to a column, one in each band, so legs of 2 units come in
+    pairs and the quarters left over go to dlegs of 4 units. Only the segment of LONE_SEGMENT may
+    end in a lone string (lone=True), so there the legs take all they can.
+    """
     quarters = round(conductance * 4)
     if not math.isclose(quarters, conductance * 4, abs_tol=1e-9) or quarters < 1:
         raise ValueError(f"{conductance} unit conductances is not a positive multiple of 0.25")
-    return quarters // 2, quarters % 2
+    if lone:
+        return quarters // 2, quarters % 2
+    return 2 * (quarters // 4), quarters % 4
 
 
 def conductance_sigma(branches, unit_sigma):
@@ -106,6 +121,53 @@ def verdict(ok):
 
 
 # netlist reading
+
+def spice_number(text):
+    """Return the value of a SPICE number such as 5.5e-15, 5.5f or 12fF."""
+    lowered = text.lower()
+    for length in range(len(lowered), 0, -1):
+        try:
+            value = float(lowered[:length])
+        except ValueError:
+            continue
+        rest = lowered[length:]
+        if not rest:
+            return value
+        if rest.startswith("meg"):
+            return value * 1e6
+        if rest[0] in SUFFIXES and (len(rest) == 1 or rest[1:].isalpha()):
+            return value * SUFFIXES[rest[0]]
+        break
+    raise ValueError(f"{text!r} is not a SPICE number")
+
+
+def net_capacitance(path, nets):
+    """Return {net: total capacitance in F} from the capacitors of an extracted netlist.
+
+    A coupling capacitor counts whole on each of its nets. A net without a capacitor fails, so
+    a renamed net is not read as zero.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; `{EXTRACT_COMMAND}` writes it")
+    totals = dict.fromkeys(nets, 0.0)
+    counts = dict.fromkeys(nets, 0)
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        tokens = line.split()
+        if not tokens or tokens[0][0] not in "cC":
+            continue
+        if len(tokens) < 4:
+            raise ValueError(f"{path}:{number}: capacitor line has {len(tokens)} fields")
+        value = spice_number(tokens[3])
+        for node in set(tokens[1:3]):
+            if node in totals:
+                totals[node] += value
+                counts[node] += 1
+    empty = [net for net, count in counts.items() if not count]
+    if empty:
+        raise ValueError(f"{path}: no capacitor on {', '.join(empty)}")
+    return totals
+
 
 @dataclass
 class Instance:
@@ -375,6 +437,8 @@ class Terms:
     tail_vdsat: float
     tail_ro: float
     tail_cap: float
+    # extracted wiring on each pair source, in parallel with the tail
+    wiring_cap: float
     z_tail: complex
     load_vsd: float
     load_ro: float
@@ -383,8 +447,8 @@ class Terms:
     switch_ohm_um: float
 
 
-def device_terms(design, corner, bias):
-    """Return the terms of the gain expression at one corner."""
+def device_terms(design, corner, bias, wiring_cap):
+    """Return the terms of the gain expression at one corner, with wiring_cap (F) on each pair source."""
     process, temperature, vdd, rescap = kit.corner(corner)
     head, body = res_unit.unit(res_unit.UNIT_W, res_unit.UNIT_L, temperature, rescap, process)
     vcmref = bias["vcmref"]
@@ -408,7 +472,7 @@ def device_terms(design, corner, bias):
     tail = at_current(design.tail, corner, source, 0.0, current)
     tail_ro = 1 / (tail["gds_id"] * current)
     tail_cap = (tail["cdd_w"] - tail["cjd_w"]) * design.tail.width + at_sweep(bias, "junction", source)
-    z_tail = 1 / (1 / tail_ro + 2j * math.pi * SPOT * tail_cap)
+    z_tail = 1 / (1 / tail_ro + 2j * math.pi * SPOT * (tail_cap + wiring_cap))
 
     # both load devices taken as one at their common density
     load_vsd = vdd - vcmref
@@ -432,7 +496,7 @@ def device_terms(design, corner, bias):
         corner=corner, vdd=vdd, unit=head + body, tail_current=current,
         follower_current=follower_current, vcmref=vcmref, source=source, pair_vds=vcmref - source,
         gm=pair["gm_id"] * current, n=1 + pair["gmbs_gm"], pair_ro=1 / (pair["gds_id"] * current),
-        tail_vdsat=tail["vdsat"], tail_ro=tail_ro, tail_cap=tail_cap, z_tail=z_tail,
+        tail_vdsat=tail["vdsat"], tail_ro=tail_ro, tail_cap=tail_cap, wiring_cap=wiring_cap, z_tail=z_tail,
         load_vsd=load_vsd, load_ro=load_ro, follower_gain=follower_gain,
         switch_ohm_um=switch.width / at_sweep(bias, "switch", source),
     )
@@ -538,8 +602,12 @@ def best_of(results):
 
 # one channel in ngspice
 
-def channel_gains(corner):
-    """Gain in dB at 100 MHz of one channel built from the netlist cells, for codes 0 to 4."""
+def channel_gains(corner, wiring):
+    """Gain in dB at 100 MHz of one channel built from the netlist cells, for codes 0 to 4.
+
+    wiring maps the extracted nets of SOURCE_NETS and OUTPUT_NETS to their capacitance, which
+    is put to ground on the schematic's own nodes.
+    """
     _, _, vdd, _ = kit.corner(corner)
     wires = []
     for line in (NETLIST / "iqvga.spice").read_text().splitlines():
@@ -571,6 +639,9 @@ def channel_gains(corner):
     ]
     lines += [f"vg{pin} g{pin} 0 dc 0" for pin in range(1, 5)]
     lines += wires
+    # extracted wiring, on the core's own source nodes
+    nodes = dict(zip(SOURCE_NETS + OUTPUT_NETS, ("xcore.sp", "xcore.sn", "dp", "dn")))
+    lines += [f"cx_{name} {node} 0 {wiring[name]:.6g}" for name, node in nodes.items()]
     lines += [".control"]
     for code in range(CODES):
         if code:
@@ -603,7 +674,7 @@ def print_terms(all_terms, design):
               f"{terms.tail_current / typical.tail_current:6.3f} {terms.follower_current * 1e3:6.3f} "
               f"{terms.vcmref:7.3f} {terms.source:6.3f} {terms.pair_vds:6.3f} {terms.load_vsd:6.3f}")
 
-    print("\nDevice terms (gm/ID tables) and the S0 switch (ngspice)")
+    print("\nDevice terms (gm/ID tables) and the S0 switch (ngspice); |Z_t| includes the source wiring")
     print(f"{'corner':8s} {'gm':>6s} {'n':>6s} {'VDSAT_t':>7s} {'r_o,t':>6s} {'C_d,t':>6s} {'|Z_t|':>6s} "
           f"{'r_op':>6s} {'A_f':>7s} {'Ron S0':>7s} {'Ron/R':>6s}")
     print(f"{'':8s} {'(mS)':>6s} {'':>6s} {'(mV)':>7s} {'(k)':>6s} {'(fF)':>6s} {'(k)':>6s} {'(k)':>6s} "
@@ -646,13 +717,15 @@ def print_segments(solution, design):
     print(f"{'segment':8s} {'target':>7s} {'rounded':>8s} {'legs':>5s} {'dlegs':>6s} {'units/half':>11s} "
           f"{'units':>6s} {'switch w':>9s} {'nf':>4s} {'netlist':>8s} {'net w':>6s}")
     for index, (target, half, segment) in enumerate(zip(targets, solution.halves, design.segments)):
-        legs, dlegs = legs_and_dlegs(half)
+        legs, dlegs = legs_and_dlegs(half, index == LONE_SEGMENT)
         per_half = legs * LEG_UNITS + dlegs * DLEG_UNITS
         width = FINGER * 4 * half
         print(f"S{index:<7d} {target:7.3f} {half:8.2f} {legs:5d} {dlegs:6d} {per_half:11d} {2 * per_half:6d} "
               f"{width:9.1f} {round(4 * half):4d} {netlist[index]:8.2f} {segment.switch.width:6.1f}")
-    total_units = sum(2 * (LEG_UNITS * legs_and_dlegs(h)[0] + DLEG_UNITS * legs_and_dlegs(h)[1])
-                      for h in solution.halves)
+    total_units = 0
+    for index, half in enumerate(solution.halves):
+        legs, dlegs = legs_and_dlegs(half, index == LONE_SEGMENT)
+        total_units += 2 * (LEG_UNITS * legs + DLEG_UNITS * dlegs)
     print(f"{'total':8s} {'':7s} {sum(solution.halves):8.2f} {'':5s} {'':6s} {'':11s} {total_units:6d} "
           f"{FINGER * 4 * sum(solution.halves):9.1f}")
 
@@ -730,18 +803,22 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--span", type=float, default=0.5, help="code-0 target search, +/- dB (default 0.5)")
     parser.add_argument("--resolution", type=float, default=0.01, help="search step in dB (default 0.01)")
+    parser.add_argument("--extracted", type=Path, default=EXTRACTED,
+                        help=f"extracted gain array for the source wiring (default {EXTRACTED.relative_to(kit.ROOT)})")
     args = parser.parse_args()
 
     try:
         design = read_design()
+        wiring = net_capacitance(args.extracted, SOURCE_NETS + OUTPUT_NETS)
+        wiring_cap = sum(wiring[net] for net in SOURCE_NETS) / len(SOURCE_NETS)
         all_terms = {}
         for corner in kit.CORNERS:
             bias = bias_point(design, corner)
-            all_terms[corner] = device_terms(design, corner, bias)
+            all_terms[corner] = device_terms(design, corner, bias, wiring_cap)
         typical = all_terms["tt"]
         load_half = design.load_half
         results = search(typical, load_half, args.span, args.resolution)
-        simulated = channel_gains("tt")
+        simulated = channel_gains("tt", wiring)
     except (FileNotFoundError, KeyError, ValueError, RuntimeError) as error:
         print(f"FAIL: {error}", file=sys.stderr)
         return 1
@@ -756,6 +833,9 @@ def main():
     print(f"R_L/2 = {load_half:g} unit, S0..S4 half conductances "
           f"{', '.join(f'{g:g}' for g in netlist_halves)} units, switch widths "
           f"{', '.join(f'{w:g}' for w in netlist_widths)} um")
+    print(f"extracted wiring from {args.extracted}: "
+          f"{', '.join(f'{net} {wiring[net] * 1e15:.0f} fF' for net in SOURCE_NETS + OUTPUT_NETS)}; "
+          f"{wiring_cap * 1e15:.0f} fF on each pair source in the plan")
     print()
     print_terms(all_terms, design)
 
@@ -834,9 +914,10 @@ def main():
             steps = f"{levels[code] - levels[code - 1]:6.3f} {simulated[code] - simulated[code - 1]:8.3f}"
         print(f"{code:4d} {output / 1e3:6.1f} {plan_levels[code]:8.3f} {levels[code]:7.3f} {simulated[code]:8.3f} "
               f"{levels[code] - simulated[code]:+14.3f} {steps}")
-    print("The model leaves out the core-output and follower poles and the capacitance of the pair's own "
-          "source junction and of the resistors at the pair sources, so it can sit a few tenths of a dB "
-          "off in absolute gain and near 0.1 dB off on the first step.")
+    print("The ngspice channel carries the extracted wiring of the pair sources and core outputs as "
+          "capacitors to ground. The model leaves out the core-output and follower poles and the "
+          "capacitance of the pair's own source junction and of the resistors at the pair sources, so it "
+          "can sit a few tenths of a dB off in absolute gain and near 0.1 dB off on the first step.")
     return 0
 
 

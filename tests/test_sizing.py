@@ -279,7 +279,7 @@ def plan_terms(**overrides):
     values = dict(
         corner="tt", vdd=1.8, unit=2000.0, tail_current=1e-3, follower_current=0.8e-3, vcmref=1.09,
         source=0.36, pair_vds=0.73, gm=13e-3, n=1.15, pair_ro=5.4e3, tail_vdsat=0.12, tail_ro=7e3,
-        tail_cap=335e-15, z_tail=1 / (1 / 7e3 + 2j * math.pi * 1e8 * 335e-15), load_vsd=0.71,
+        tail_cap=335e-15, wiring_cap=0.0, z_tail=1 / (1 / 7e3 + 2j * math.pi * 1e8 * 335e-15), load_vsd=0.71,
         load_ro=2.5e3, follower_gain=0.9, switch_ohm_um=900.0,
     )
     values.update(overrides)
@@ -317,12 +317,15 @@ def test_grid_segments_empty_segment():
         size.grid_segments([1.0, 1.05, 2.0])
 
 
-@pytest.mark.parametrize("conductance, legs, dlegs", [
-    (2.25, 4, 1), (1.25, 2, 1), (2.0, 4, 0), (3.25, 6, 1), (6.0, 12, 0), (0.25, 0, 1),
+@pytest.mark.parametrize("conductance, lone, legs, dlegs", [
+    (2.25, False, 4, 1), (1.25, False, 2, 1), (2.0, False, 4, 0), (3.25, False, 6, 1), (6.0, False, 12, 0),
+    (0.25, False, 0, 1), (1.5, False, 2, 2), (1.75, False, 2, 3), (1.5, True, 3, 0), (5.75, True, 11, 1),
 ])
-def test_legs_and_dlegs(conductance, legs, dlegs):
-    assert size.legs_and_dlegs(conductance) == (legs, dlegs)
+def test_legs_and_dlegs(conductance, lone, legs, dlegs):
+    assert size.legs_and_dlegs(conductance, lone) == (legs, dlegs)
     assert legs / 2 + dlegs / 4 == pytest.approx(conductance)
+    if not lone:
+        assert legs % 2 == 0
 
 
 @pytest.mark.parametrize("conductance", [0.0, 0.3, -0.25])
@@ -408,6 +411,51 @@ def test_search_gives_grid_and_best():
     assert best.worst == pytest.approx(min(result.worst for result in results))
 
 
+@pytest.mark.parametrize("text, value", [
+    ("1.5e-13", 1.5e-13), ("200f", 200e-15), ("0.01p", 10e-15), ("12fF", 12e-15), ("3meg", 3e6), ("2", 2.0),
+])
+def test_spice_number(text, value):
+    assert size.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["f", "1.5x", "abc", ""])
+def test_spice_number_garbled(text):
+    with pytest.raises(ValueError):
+        size.spice_number(text)
+
+
+def test_net_capacitance_counts_coupling_on_both_nets():
+    totals = size.net_capacitance(CASES / "extracted_sources.spice",
+                                  ("xcore_i_sp", "xcore_i_sn", "dp_i", "dn_i"))
+    assert totals["xcore_i_sp"] == pytest.approx(190e-15)
+    assert totals["xcore_i_sn"] == pytest.approx(240e-15)
+    assert totals["dp_i"] == pytest.approx(130e-15)
+    assert totals["dn_i"] == pytest.approx(140e-15)
+
+
+def test_net_capacitance_missing_file_and_net(tmp_path):
+    with pytest.raises(FileNotFoundError, match="signoff extract"):
+        size.net_capacitance(tmp_path / "gain_array.spice", ("xcore_i_sp",))
+    with pytest.raises(ValueError, match="no capacitor on xcore_q_sp"):
+        size.net_capacitance(CASES / "extracted_sources.spice", ("xcore_i_sp", "xcore_q_sp"))
+
+
+def test_net_capacitance_garbled(tmp_path):
+    netlist = tmp_path / "gain_array.spice"
+    netlist.write_text("Cw0 xcore_i_sp vss 1.5e-13\nCw1 xcore_i_sp vss\n")
+    with pytest.raises(ValueError, match="fields"):
+        size.net_capacitance(netlist, ("xcore_i_sp",))
+    netlist.write_text("Cw0 xcore_i_sp vss 1.5q\n")
+    with pytest.raises(ValueError, match="not a SPICE number"):
+        size.net_capacitance(netlist, ("xcore_i_sp",))
+
+
+def test_wiring_lowers_the_code0_gain_target():
+    bare = plan_terms()
+    wired = plan_terms(wiring_cap=500e-15, z_tail=1 / (1 / 7e3 + 2j * math.pi * 1e8 * 835e-15))
+    assert size.solve_total(wired, 1.0, 1.0) < size.solve_total(bare, 1.0, 1.0)
+
+
 def test_read_cells_and_branches(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("""* test cells
@@ -439,8 +487,8 @@ xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 nf=4
 
 def test_netlist_segments_on_grid():
     design = size.read_design()
-    for segment in design.segments:
-        legs, dlegs = size.legs_and_dlegs(segment.conductance)
+    for index, segment in enumerate(design.segments):
+        legs, dlegs = size.legs_and_dlegs(segment.conductance, index == size.LONE_SEGMENT)
         assert sorted(segment.branches) == sorted([size.LEG_UNITS] * legs + [size.DLEG_UNITS] * dlegs)
         assert segment.switch.width == pytest.approx(size.FINGER * 4 * segment.conductance)
 
