@@ -607,6 +607,7 @@ GATE_ORDER = ["vdd", "g1", "g2", "g3", "g4"]
 PITCH = 2.8
 JOINT_GAP = 0.6
 TRACK_SPACE = 0.6
+STUB = 0.6
 OUTPUT_SPACE = 1.5
 CHANNEL_MARGIN = 0.5
 WIDE = 0.5
@@ -834,7 +835,8 @@ class Array:
                     continue
                 for side, net, pad in (("upper", upper_net, upper_pad), ("lower", lower_net, lower_pad)):
                     _, _, y1, y2 = next(t for t in placed if t[0] == side and t[1] == net)
-                    x1, x2 = pad[0], pad[2]
+                    # a narrow stub crosses the other tracks with little overlap
+                    x1, x2 = middle(pad)[0] - STUB / 2, middle(pad)[0] + STUB / 2
                     if side == "upper":
                         box(cell, MET1, x1, y1, x2, pad[3])
                     else:
