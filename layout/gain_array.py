@@ -567,7 +567,7 @@ def pn_twins(channel):
 
 
 # Strings each half as in netlist/gain_array.spice: (strings of two units a side, of four units a side)
-SEGMENTS = {0: (4, 0), 1: (2, 2), 2: (4, 1), 3: (6, 1), 4: (11, 0)}
+SEGMENTS = {0: (4, 1), 1: (2, 2), 2: (4, 0), 3: (6, 1), 4: (11, 0)}
 LOAD_DLEGS = 4
 
 
@@ -757,13 +757,20 @@ class Array:
             self.row_y.append(y)
             if row == len(self.rows) - 1:
                 break
-            upper = side_order({bottom for top, bottom in self.rows[row] if not is_joint(bottom)})
-            lower = side_order({top for top, bottom in self.rows[row + 1] if not is_joint(top)})
+            above = {bottom for top, bottom in self.rows[row] if not is_joint(bottom)}
+            below = {top for top, bottom in self.rows[row + 1] if not is_joint(top)}
             gates = sorted({GATE_ORDER.index(gate) for (gap, _), (gate, _) in self.switches.items() if gap == row})
-            if not upper and not lower and not gates:
+            if not above and not below and not gates:
                 y -= JOINT_GAP
                 layout.append(([], None))
                 continue
+            if above - {"vss"} and above - {"vss"} == below - {"vss"}:
+                # Where the band above meets its own mirror image, a column's two heads belong to
+                # one net and share its track, so the channel holds one track a net. A last vss
+                # track takes the lower heads that are dummies.
+                upper, lower = side_order(above | below) + ["vss"], []
+            else:
+                upper, lower = side_order(above), side_order(below)
             placed = []
             zone = None
             y -= CHANNEL_MARGIN if upper else 0.0
@@ -833,8 +840,11 @@ class Array:
                         raise ValueError(f"column {column}, gap {gap}: {upper_net} does not meet {lower_net}")
                     box(cell, MET1, upper_pad[0], lower_pad[1], upper_pad[2], upper_pad[3])
                     continue
+                shared = all(t[0] == "upper" for t in placed)
                 for side, net, pad in (("upper", upper_net, upper_pad), ("lower", lower_net, lower_pad)):
-                    _, _, y1, y2 = next(t for t in placed if t[0] == side and t[1] == net)
+                    # in a shared channel the upper heads take a net's first track, the lower its last
+                    matches = [t for t in placed if t[1] == net and (shared or t[0] == side)]
+                    _, _, y1, y2 = matches[0] if side == "upper" else matches[-1]
                     # a narrow stub crosses the other tracks with little overlap
                     x1, x2 = middle(pad)[0] - STUB / 2, middle(pad)[0] + STUB / 2
                     if side == "upper":

@@ -65,12 +65,13 @@ xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5
 xb mb b vss dleg
 .ends dstring
 
-* 2 unit conductances each half
+* 2.25 unit conductances each half
 .subckt seg0 a b g vss
 x1 a b g vss string
 x2 a b g vss string
 x3 a b g vss string
 x4 a b g vss string
+xd1 a b g vss dstring
 .ends seg0
 
 * 1.5 unit conductances each half
@@ -81,13 +82,12 @@ xd1 a b g vss dstring
 xd2 a b g vss dstring
 .ends seg1
 
-* 2.25 unit conductances each half
+* 2 unit conductances each half
 .subckt seg2 a b g vss
 x1 a b g vss string
 x2 a b g vss string
 x3 a b g vss string
 x4 a b g vss string
-xd1 a b g vss dstring
 .ends seg2
 
 * 3.25 unit conductances each half
