@@ -277,8 +277,48 @@ channel side had I's and Q's tracks crossed by the other channel's stubs, and al
 side were sp or all sn, so the direct couplings (sp to sp, sn to sn) far outweighed the crossed
 ones (sp to sn). Every second string is now flipped, with sn at the top, and each channel side
 meets as many sp as sn stubs of the other channel. The differential current that Q's sources
-couple into I's then cancels. After both changes the direct and crossed couplings come to 48.0
-and 46.6 fF, and the irr bench with no mismatch gives 63.0 to 71.8 dBc at tt (``signoff sim
+couple into I's then cancels. After both changes the direct and crossed couplings came to 48.0
+and 46.6 fF, and the irr bench with no mismatch gave 63.0 to 71.8 dBc at tt (``signoff sim
 signoff/gain_array.toml array --corner tt --samples 0``, 2026-12-20), from 32.8 dBc before the
 flip.
 
+That balance held only by chance. With new segment counts the column order changed, and
+alternate flipping left 48 same-net against 62 crossed-net neighbours among the source heads
+where an I column meets a Q column. The crossed couplings then exceeded the direct ones by
+3.9 fF, and the same run gave 45.3 dBc at tt, 0.07 dB and 0.4 degrees of error at the 0 dB code.
+The script now chooses the flips (``balanced_flips``) so that the two counts differ by the
+least that their parity allows (56 against 54). The couplings come to 27.3 fF direct and
+26.2 fF crossed, and the run gives 58.2 to 61.2 dBc at tt and 57.8 to 61.0 dBc at ss_hot.
+
+
+The drawn array: the first step at 20 and at 100 MHz
+----------------------------------------------------
+
+The capacitance that the drawn array adds at the pair sources sits across R_S0/2 and lifts the
+0 dB code's gain at 100 MHz, where the ac bench measures the steps, more than at 20 MHz, where
+the function bench's transient measures them. At ss_hot the 0 dB gain rises by 1.65 dB from
+20 to 100 MHz and the +3 dB code's by 0.56 dB, so the first step is 1.1 dB smaller at 100 MHz
+than at 20 MHz. On the schematic, with the tail impedance alone, the difference is 0.6 dB. The
+specification's gain_step row and the project's function_step row each allow 2.5 to 3.5 dB, so
+that spread leaves almost no room. The attempts, each with the ac bench and an AC sweep of the
+two lowest codes at ss_hot (``signoff sim``, 2026-12-20), each on the layout of its time:
+
+=====================================================  ===============  ===============
+Attempt                                                First step,      First step,
+                                                       100 MHz (dB)     20 MHz (dB)
+=====================================================  ===============  ===============
+First drawn array, schematic's segments                1.98             not run
+Less wiring at the sources (670 to 330 fF), segments    2.17             3.12
+S0 2.25, S1 1.25, S2 2.0, S3 3.25, S4 5.5
+Segments solved at 100 MHz with the extracted source   2.48             3.92
+wiring: S0 2.0, S1 1.5, S2 2.25, S3 3.25, S4 5.5
+S0 2.5, S1 1.5, S2 2.25, S3 3.25, S4 5.5               2.40             3.32
+S0 2.25, S1 1.5, S2 2.0, S3 3.25, S4 5.5 (kept)        2.51             3.60
+=====================================================  ===============  ===============
+
+The 0.25-unit grid moves the first step by about 0.35 dB a grid step, while the window left by
+the spread is under 0.1 dB at ss_hot, so no count meets both rows there. We kept the counts that
+meet the specification's row at every corner. The function_step row misses at ss_hot by
+0.1 dB and stays in ``signoff/pending``. The fix is less capacitance at the sources (the tail
+group alone brings 88 fF and the pair group 83 fF of wiring to each) or a finer grid, such as a
+string of eight units a side.

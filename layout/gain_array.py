@@ -633,8 +633,8 @@ def column_units(kind, column, channel, flip=False):
     Gaps are numbered from the top: 0 is the top channel, 2 and 6 the middle channels of the
     upper and lower bands, 4 the centre channel and 8 the bottom channel. The lower band is
     the upper band turned upside down, so each string has its twin in the same column. A
-    flipped string has sn at the top; every second string is flipped, so that each channel
-    side meets as many sp as sn stubs of the other channel and their coupling cancels.
+    flipped string has sn at the top, and balanced_flips chooses which strings are, so that the
+    other channel's sources couple into this one's as much through sp as through sn.
     """
     def net(name):
         return f"{name}_{channel}"
@@ -673,6 +673,49 @@ def column_units(kind, column, channel, flip=False):
     return upper + lower, switches
 
 
+def head_balance(flipped):
+    """Same-net against crossed-net source heads where an I column meets a Q column, as (same, crossed).
+
+    A source head of I beside one of Q couples the channels. Beside its own twin (sp to sp) the
+    coupled current adds to I's differential signal, beside the other (sp to sn) it subtracts,
+    so the two counts must be equal.
+    """
+    active = 2 * len(ORDER)
+    columns = {}
+    for index, kind in enumerate(ORDER):
+        for place, channel in ((2 * index, "i"), (active - 1 - 2 * index, "q")):
+            units, _ = column_units(kind, place + 1, channel, index in flipped)
+            columns[place] = [[net[:2] if net[:2] in ("sp", "sn") else None for net in unit] for unit in units]
+    same = crossed = 0
+    for place in range(active - 1):
+        for left, right in zip(columns[place], columns[place + 1]):
+            for first, second in zip(left, right):
+                if first and second:
+                    same += first == second
+                    crossed += first != second
+    return same, crossed
+
+
+def balanced_flips():
+    """Strings to turn upside down, found by flipping one at a time from an alternating start."""
+    strings = [index for index, kind in enumerate(ORDER) if kind not in ("dp", "dn")]
+    flipped = set(strings[1::2])
+
+    def imbalance(candidate):
+        same, crossed = head_balance(candidate)
+        return abs(same - crossed)
+
+    best = imbalance(flipped)
+    improved = True
+    while improved and best:
+        improved = False
+        for index in strings:
+            trial = imbalance(flipped ^ {index})
+            if trial < best:
+                flipped, best, improved = flipped ^ {index}, trial, True
+    return flipped
+
+
 def grid():
     """Every unit as (top net, bottom net) by row from the top and column from the left, and the switches.
 
@@ -685,9 +728,9 @@ def grid():
     switches = {}
     dummies = {(row, column) for row in (0, 9) for column in range(width)}
     dummies |= {(row, column) for row in range(10) for column in (0, width - 1)}
-    strings = [index for index, kind in enumerate(ORDER) if kind not in ("dp", "dn")]
+    flipped = balanced_flips()
     for index, kind in enumerate(ORDER):
-        flip = index in strings and strings.index(index) % 2 == 1
+        flip = index in flipped
         for place, channel in ((2 * index, "i"), (active - 1 - 2 * index, "q")):
             column = place + 1
             units, column_switches = column_units(kind, column, channel, flip)
