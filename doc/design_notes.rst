@@ -96,7 +96,7 @@ The power-up benches run at every corner with it (``signoff sim signoff/iqvga.to
 given for reference. The regular pw2dn with the same area still stops startup at ss_cold
 with "timestep too small" at 0.98 us.
 
-=========  ==========  ==========  ==================
+=========  ==========  ==========  =========================
 Corner     settle_us   power (mW)  function, worst irr (dBc)
 =========  ==========  ==========  =========================
 ss_cold    0.203       8.64        206.5
@@ -290,6 +290,90 @@ The script now chooses the flips (``balanced_flips``) so that the two counts dif
 least that their parity allows (56 against 54). The couplings come to 27.3 fF direct and
 26.2 fF crossed, and the run gives 58.2 to 61.2 dBc at tt and 57.8 to 61.0 dBc at ss_hot.
 
+
+Bandwidth at +12 dB with the array's output wiring
+--------------------------------------------------
+
+With the array extracted, each core output carries about 131 to 138 fF of wiring on top of the
+circuit's own capacitance there, and the bandwidth at +12 dB fell to 271 MHz at ss_hot, against
+the specification's 300 MHz. The circuit's own part was mostly the load pair. At the operating
+point at tt, the fixed half of the L = 0.5 um load alone (288 um) puts 172 fF of drain-gate and
+76 fF of junction capacitance on its output, and the follower another 65 fF of gate-drain
+capacitance. Each attempt below was judged with ``signoff sim signoff/iqvga.toml BENCH --corner
+C`` on 2026-12-20, the first two on the array of commit dc02056, the next four on that of
+0692b22 and the last, with the irr figures, on that of 82d9c9d.
+
+===============================================  ===========================  ===========================================
+Change (per side)                                Bandwidth at +12 dB (MHz)    Other rows
+===============================================  ===========================  ===========================================
+None                                             263.9 ss_hot, 314.6 tt
+Load at L = 0.5 cut to half (144 + 96 um)        291.4 ss_hot, 335.3 tt       gain up 0.6 dB, as r_op rose
+Load at L = 0.5 cut to a quarter (72 + 48 um)    317.1 ss_hot, 341.7 tt       cmfb margin 57.1 deg at ss_cold
+Load at L = 0.5 cut to a third (96 + 64 um),     339.6 ss_hot, 366.8 tt,      hd3 -44.8 dBc at ss_hot (code 0); cmfb
+follower 80 um, 2.5 pF at the OTA output         324.2 ss_cold                margin 67.5 deg at ss_cold
+The same with a 60 um follower                   370.4 ss_hot, 332.5 ss_cold  hd3 -42.5 dBc at ss_hot; load phase 0.90 deg
+Load at L = 0.35 (66 + 44 um), follower 120 um   424.6 ss_hot, 413.2 ss_cold  cmfb margin 82 to 86 deg; irr 37.0 dBc
+Load at L = 0.35 (132 + 88 um), follower 120 um  435.0 ss_hot, 438.8 ss_cold  irr 41.6 dBc
+===============================================  ===========================  ===========================================
+
+A narrower load at L = 0.5 needed a larger compensation capacitor (50 x 50 um instead of 40 x 40
+um) to keep 60 degrees, and a smaller follower (with its replica in the bias cell scaled with
+it) cost HD3 at the 0 dB code, where the follower's and the tails' distortion no longer cancel
+as before. A load at L = 0.35 um removes drain capacitance and, with its lower r_op, lowers the
+resistance of the core output as well, so the pole rises on both counts. We kept the load at
+L = 0.35 um with 66 + 44 um a side. At 132 + 88 um the irr bench with five samples gave 41.6 dBc
+against 37.0 dBc at ss_hot (both on the array before the flips were balanced), but the OTA's
+output device at ff_hot sat only 0.054 V above VDSAT with a DC loop gain of 23.8 dB, against
+0.241 V and 30.4 dB with the narrower load, most likely because the wider fixed part runs
+further above its share where the load's VSD exceeds its diode's. The CMFB keeps its 40 x 40 um
+capacitor and the follower its size. The irr figures above are from ``signoff sim
+signoff/iqvga.toml irr --corner ss_hot --samples 5``.
+The first step with the source wiring
+-------------------------------------
+
+Extraction put 426 to 476 fF of wiring on each pair source (array of commit 0692b22), in parallel with the tail's own
+300 to 360 fF, so at 100 MHz the source impedance at the 0 dB code is only about twice R_S0/2.
+It raises the 0 dB gain more than the others, and by more at the slow corners, where R_S0 is
+larger and the capacitance no smaller. The first step fell to 2.10 dB at ss_hot and 2.73 dB at
+ff_cold (ac bench, present array and the first circuit).
+
+``sizing/size.py`` now reads the total capacitance of xcore_i_sp and xcore_i_sn from
+``build/extracted/gain_array.spice`` (written by ``signoff extract signoff/gain_array.toml
+gain_array``, and the script fails if it is missing) and adds their mean to the tail's
+capacitance in Z_t. Its one-channel ngspice check carries the same wiring on the schematic's
+source and output nodes. The gain expression still sees only part of the effect: it puts the
+spread of the first step over the corners at about 0.3 dB, where the ac bench on the extracted
+array gives 0.6 to 0.85 dB. The segments were therefore chosen from the expression with its
+per-code error at each corner taken from an ac run of the previous grid, and each choice was
+checked with the ac bench at all five corners.
+
+The array draws the strings two to a column, one in each band, and only S4 may end in a lone
+string, so a half of S0 to S3 holds an even number of strings and the quarters left go to
+strings of four units a side. ``sizing/size.py`` splits a segment the same way
+(``legs_and_dlegs``). Grids tried, steps from the ac bench at the five corners with the load at
+L = 0.35 um (66 + 44 um) on the array of commit 0692b22:
+
+================================  ===================  ===================  ==============
+Half conductances S0 to S4        First step (dB)      Other steps (dB)     Gain at tt (dB)
+================================  ===================  ===================  ==============
+2, 1.5, 2.25, 3.25, 5.5           2.495 to 3.378       2.782 to 3.313       -0.50 to 11.42
+2.25, 1.75, 2.5, 3.75, 6.5        2.544 to 3.459       2.770 to 3.206       0.38 to 12.23
+2.5, 1.75, 2.5, 4, 6.75           2.480 to 3.270       2.700 to 3.064       0.86 to 12.48
+================================  ===================  ===================  ==============
+
+Each quarter unit in S0 or S1 moves the first step by about 0.4 to 0.7 dB, so the grid cannot
+centre the step finer than that, and with a spread of 0.85 to 0.9 dB no grid keeps every first
+step within 3 +/- 0.2 dB. The first row of the table misses by 0.005 dB in Q at ss_hot (2.495
+dB), and the third by 0.020 dB. The second
+puts the tt gains within 0.4 dB of 0, 3, 6, 9 and 12 dB and leaves about 0.04 dB of margin at
+each end of the first step (ss_hot and ff_cold), but its first step at 20 MHz is 4.02 to 4.11 dB
+(next entry). The array of the main line's
+commit 82d9c9d, with I's and Q's groups apart, has 369 to 389 fF of wiring on each source, but
+its pair sources carry twice the diffusion (as = 83.2 um^2), and on it the same grid gives
+2.556 to 3.463 dB, within 0.012 dB of the figures above, and 2.562 to 3.470 dB with a load of
+132 + 88 um. The cause is the capacitance at the
+sources against R_S0, and the grid can only centre it. More margin needs less of it, or
+narrower spread of R_S0 times that capacitance over the corners.
 
 The drawn array: the first step at 20 and at 100 MHz
 ----------------------------------------------------
