@@ -124,15 +124,19 @@ signoff/iqvga.toml`` on the schematic (five corners, 30 mismatch samples for the
        1.4 ohm of I-Q difference in one degeneration half spends the whole 0.05 dB systematic
        budget, and 10 to 20 ohm common to both halves lowers the top step by 0.1 to 0.2 dB.
      - medium
-     - Wide straps for sp, sn and the midpoints, mirrored between I and Q with the pair and tail
-       groups included. The layout script prints the I-Q difference of each strap from its
-       drawn squares and contacts.
-     - The layout script's strap report (I-Q difference within 0.2 ohm), and the top step in
-       the ac bench with the array extracted: to be filled from the extracted run. The row
-       irr_systematic (at least 49 dBc, nominal run, every corner and code) holds the
-       systematic part once the array is extracted. On the schematic I and Q are one netlist,
-       so it is met by construction: 161 dBc worst (ss_cold), numerical noise (``signoff sim
-       signoff/iqvga.toml irr`` at each of the five corners, 2026-12-20).
+     - Every string has its own switch at its midpoint, so no midpoint strap leaves its column.
+       The sp and sn straps of Q are the mirror images of I's, the pair and tail groups
+       included. The layout script prints the I-Q difference of each source strap from its
+       drawn squares and cuts.
+     - The layout script's strap report (``make layout``): the sp and sn straps of I and Q,
+       tracks, buses and bars with their cuts, differ by 0.0000 ohm, since Q's wiring is the
+       mirror image of I's. The top step (+9 to +12 dB) with the array extracted is 2.86 dB
+       (ss_cold) to 2.95 dB (ff_cold) in the ac bench, and irr_systematic (at least 49 dBc, no
+       mismatch) is 57.5 dBc at worst (ss_cold), both from ``signoff run signoff/iqvga.toml`` on
+       2026-12-20. The extraction carries no resistance, so the common strap resistance does
+       not show in these figures. The report sums the squares of every strap of a net (about
+       60 ohm for sp), which bounds it from above; the effective series resistance of each half
+       was not computed.
    * - T4
      - A shunt across the IP's pins scales the pin voltage and the output alike, so a figure
        divided by the pin voltage is the same for every trim code.
