@@ -27,34 +27,55 @@ common-mode reference is vdd/4 plus the VGS of a replica follower.
 
 ## Results
 
-From `signoff run signoff/iqvga.toml` (signoff 1.6c) on this commit's schematic, at the five
-corners of the locked limits, with 30 fixed-seed mismatch samples per corner for the irr row.
-The gain array is not drawn yet, so no row is met with the gain core extracted. The table is
-condensed from `build/signoff/iqvga/spec/table.md` of that run, made on 2026-12-19.
+Each row below was run twice on 2026-12-20 with signoff 1.6c, at the five corners of the locked
+limits: once with every cell as its schematic, and once with the gain array drawn
+(`layout/gain_array.py`) and extracted by Magic (capacitance only), the other cells as
+schematics. The extracted column is `signoff run signoff/iqvga.toml` on commit 75452d9, condensed
+from its `build/signoff/iqvga/spec/table.md`. The schematic column is the same run on the same
+netlists with the array's layout key taken out of a scratch copy of the configuration. The
+circuit is now sized for the extracted array, so a few schematic figures sit outside their
+limits, and only the extracted column is judged. The mismatch samples of the two columns are
+not the same draws, because the extracted netlist holds its devices in another order.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Image rejection at 100 MHz, every step and sample, before trim | at least 35 | 41.17 | dBc | ss_hot sample 15 | 41.17 | 99.80 | met on the schematic |
-| -3 dB bandwidth at +12 dB, each channel | at least 300 | 401.8 | MHz | ss_hot | 401.8 | 643.8 | met on the schematic |
-| Each 3 dB gain step, each channel | 2.5 to 3.5 | 2.750 | dB | ss_hot | 2.750 | 3.127 | met on the schematic |
-| Absolute gain at 100 MHz, every step | reported | | dB | | -0.613 | 12.48 | measured on the schematic |
-| HD3 at 0.5 Vppd out, 20 MHz, every step | at most -40 | -50.45 | dBc | ss_hot | -78.48 | -50.45 | met on the schematic |
-| Gain change, load 200 to 400 fF per side | at most 0.2 | 0.0094 | dB | ss_hot | 0.0061 | 0.0094 | met on the schematic |
-| Phase change, load 200 to 400 fF per side | at most 2 | 0.717 | deg | ss_hot | 0.482 | 0.717 | met on the schematic |
-| Power of both channels and the bias, at tt | at most 18 | 14.72 | mW | tt | 14.72 | 14.72 | met on the schematic |
-| Whole circuit from power-up, image rejection in transient, at tt | at least 35 | 233.0 | dBc | tt | 233.0 | 253.1 | met on the schematic |
-| Whole circuit from power-up, image rejection in transient | at least 35 | 202.4 | dBc | ss_cold | 202.4 | 255.4 | met on the schematic |
-| Output common mode at the mixer input | 0.3 to 0.7 | 0.391 | V | ss_cold | 0.391 | 0.485 | met on the schematic |
-| Phase margin of each CMFB loop | at least 60 | 66.96 | deg | ss_cold | 66.96 | 71.99 | met on the schematic |
-| Bias settling after 1 us and 1 ms supply ramps | at most 10 | 0.203 | us | ss_cold | 0 | 0.203 | met on the schematic |
-| Verilog-A model against the transistors, gain at 100 MHz | at most 0.25 | | dB | | | | not measured (model not built) |
-| Image rejection from 1 to 200 MHz by the model (stretch) | at least 40 | | dBc | | | | not measured (model not built) |
+| Row | Limit | Schematic, worst | Extracted array, worst | Status |
+|---|---|---|---|---|
+| Image rejection at 100 MHz, every step, 30 samples | at least 35 dBc | 34.35 (ss_hot, sample 5) | 35.97 (ss_hot, sample 24) | met, 1.0 dB margin |
+| Image rejection with no mismatch (irr_systematic, project row) | at least 49 dBc | 144.2 (ss_cold) | 57.48 (ss_cold) | met |
+| -3 dB bandwidth at +12 dB | at least 300 MHz | 604.9 (ss_cold) | 474.0 (ss_cold) | met |
+| Each 3 dB step at 100 MHz | 2.5 to 3.5 dB | 2.854 to 3.568 | 2.519 (ss_hot) to 3.221 (ff_cold) | met |
+| Absolute gain at 100 MHz, reported | none | -1.41 to 12.14 dB | -0.36 to 12.08 dB | reported |
+| HD3 at 0.5 Vppd, 20 MHz | at most -40 dBc | -45.67 (ss_hot) | -45.74 (ss_hot) | met |
+| Gain change, load 200 to 400 fF | at most 0.2 dB | 0.0085 (ss_cold) | 0.0081 (ss_cold) | met |
+| Phase change, load 200 to 400 fF | at most 2 deg | 0.704 (ss_hot) | 0.709 (ss_hot) | met |
+| Power at tt | at most 18 mW | 14.75 | 14.75 | met |
+| Whole circuit, image rejection, tt (function_typical) | at least 35 dBc | 212 (no mismatch) | 71.49 | met |
+| Whole circuit, image rejection (function) | at least 35 dBc | 167.5 (ss_hot) | 70.75 (ss_cold) | met |
+| Whole circuit, 5 samples a corner (function_mismatch, project row) | at least 35 dBc | 33.96 (ss_hot, sample 5) | 41.44 (ss_hot, sample 5) | met |
+| Whole circuit, steps at 20 MHz (function_step, project row) | 2.5 to 3.5 dB | 3.703 (ff_cold) | 3.687 (ff_cold) | missed, pending |
+| Output common mode | 0.3 to 0.7 V | 0.413 to 0.494 | 0.413 to 0.493 | met |
+| CMFB phase margin | at least 60 deg | 79.77 (ff_cold) | 76.45 (ff_cold) | met |
+| Bias settling after 1 us and 1 ms ramps | at most 10 us | 0.198 (ss_cold) | 0.193 (ss_cold) | met |
+| Verilog-A model against the transistors | at most 0.25 dB | | | not built |
+| Image rejection 1 to 200 MHz by the model (stretch) | at least 40 dBc | | | not built |
+| Trim logic, reset, flow violations and slack | see the limits | | | not built |
 
-The two whole-circuit rows above come from the function bench's nominal run, where the I and Q
-channels are the same netlist, so their image rejection is limited only by numerical noise (over
-200 dBc). The project's row function_mismatch runs the same bench with five fixed-seed mismatch
-samples at each corner, and the irr row carries 30. The open items are in `signoff/pending`,
-which CI prints.
+`signoff run signoff/gain_array.toml` judges the drawn array alone: zero DRC errors in Magic and
+in the kit's KLayout deck, an LVS match (414 devices, 17 ports), and the locked array_irr row,
+42.22 dBc at worst over 30 samples at tt. signoff runs a sampled row that names no corners at
+the typical corner alone, and the irr row above runs the same deck with the same extracted
+array at every corner. Its last line was SIGNOFF PASS on commit 75452d9. The planted layout fault
+(an R_L string of I tied to Q's centre tap) fails its LVS.
+
+The drawn array is 191.1 by 346.4 um (0.066 mm2, Magic's area 66,178 um2), with 2,559 fF of
+wiring capacitance in all. Each core output (dp, dn) carries 86 to 88 fF, each pair source
+(sp, sn) 330 to 342 fF and each centre tap 60 fF. The I/Q difference of each of these is under 1 fF
+at the outputs and 4.4 fF at the sources. The layout script prints the I-Q difference of the
+source straps' drawn resistance, 0.0000 ohm, since Q's wiring is the mirror image of I's. The
+plot of the array is `doc/gain_array.png`.
+
+The whole-circuit rows with no mismatch come from the function bench's nominal run. The open
+items are in `signoff/pending`, which CI prints, and the design notes (`doc/design_notes.rst`)
+give the record of each failure met, with the first step at 20 MHz among them.
 
 ## Getting started
 
