@@ -134,8 +134,8 @@ signoff/iqvga.toml`` on the schematic (five corners, 30 mismatch samples for the
        (ss_cold) to 2.95 dB (ff_cold) in the ac bench, and irr_systematic (at least 49 dBc, no
        mismatch) is 57.5 dBc at worst (ss_cold), both from ``signoff run signoff/iqvga.toml`` on
        2026-12-20. The extraction carries no resistance, so the common strap resistance does
-       not show in these figures. The report sums the squares of every strap of a net (about
-       60 ohm for sp), which bounds it from above; the effective series resistance of each half
+       not show in these figures. The report sums the squares of every strap of a net (291 ohm
+       for sp), which bounds it from above; the effective series resistance of each half
        was not computed.
    * - T4
      - A shunt across the IP's pins scales the pin voltage and the output alike, so a figure
