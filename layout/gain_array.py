@@ -392,18 +392,17 @@ def riser_order(nets, twins):
     return own + shared + [twins[net] for net in reversed(own)]
 
 
-def draw_group(cell, origin, rows, width, length, lvt, channel, twins, report, labels,
+def draw_group(cell, origin, rows, width, length, lvt, channel, twins, report,
                riser_width=2.0, full_metal=()):
     """Stack one slice per row and join each net's straps with met3 risers.
 
     Every second slice is upside down, and two rows face each other across a shared tap strip,
     so the rows sit symmetric about the group's centre and every row lies beside a tap. An
-    upside-down channel swaps each I strap with its Q twin, so twin nets get the same columns
+    upside-down channel swaps each p strap with its n twin, so twin nets get the same columns
     when point-symmetric rows hold the same units of every device.
 
-    Returns (straps, bbox): straps maps a net to its met3 risers, which carry its label when
-    labels is set. The met2 straps and the strap and contact counts by net go into report,
-    when one is given.
+    Returns (straps, bbox): straps maps a net to its labelled met3 riser. The met2 straps and
+    the strap and contact counts by net go into report, when one is given.
     """
     x0, y0 = origin
     group_width = snap(max(row_width(islands, length) for islands in rows) + 2 * 0.4)
@@ -462,11 +461,8 @@ def draw_group(cell, origin, rows, width, length, lvt, channel, twins, report, l
                 cell, VIA2, VIA2_SIZE, VIA2_SPACE, riser[0] + 0.065, y1 + VIA2_ENCLOSURE,
                 riser[2] - 0.065, y2 - VIA2_ENCLOSURE)
 
-    # twin labels sit on mirrored risers
-    if labels:
-        for net, boxes in risers.items():
-            twin = twins.get(net, net)
-            label(cell, MET3, net, *middle(boxes[0] if nets.index(net) <= nets.index(twin) else boxes[-1]))
+    for net, boxes in risers.items():
+        label(cell, MET3, net, *middle(boxes[0]))
 
     bbox = (snap(x0), snap(y0), snap(x0 + group_width), snap(top))
     if report is None:
@@ -496,7 +492,7 @@ def draw_group(cell, origin, rows, width, length, lvt, channel, twins, report, l
 # input pairs and tail sinks, one group for each channel
 
 def pair_group(cell, origin, channel, fingers=20, finger_width=13.0, length=0.35, rows=2,
-               labels=True, report=None):
+               report=None):
     """Draw one channel's input devices (nfet_01v8_lvt) as a common-centroid group.
 
     Each device is fingers / 2 two-finger units S G D G S on their own diffusion, with a
@@ -526,11 +522,11 @@ def pair_group(cell, origin, channel, fingers=20, finger_width=13.0, length=0.35
     if report is not None:
         report["grid"] = grid
     return draw_group(cell, origin, slices, finger_width, length, True, strap_list, pn_twins(channel),
-                      report, labels, full_metal=(nets["sp"], nets["sn"]))
+                      report, full_metal=(nets["sp"], nets["sn"]))
 
 
 def tail_group(cell, origin, channel, fingers=40, finger_width=12.5, length=1.0, rows=4, dummies=2,
-               labels=True, report=None):
+               report=None):
     """Draw one channel's two tail sinks (nfet_01v8, gate vbn, source vss) as a common-centroid group.
 
     Every row is one diffusion S G D G S G D ..., each drain between two gates of one device
@@ -554,7 +550,7 @@ def tail_group(cell, origin, channel, fingers=40, finger_width=12.5, length=1.0,
     if report is not None:
         report["grid"] = grid
     return draw_group(cell, origin, slices, finger_width, length, False, strap_list, pn_twins(channel),
-                      report, labels)
+                      report)
 
 
 def pn_twins(channel):

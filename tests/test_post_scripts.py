@@ -141,18 +141,12 @@ def test_function_steps_of_both_channels(function_folder, call):
     assert steps[2][1] > 3.3 and steps[3][1] < 2.7
 
 
-def test_function_missing_source_column_fails(tmp_path, call):
-    make_cases.write_function_folder(tmp_path, drop=["v(sin_q)"])
+@pytest.mark.parametrize("column", ["v(sin_q)", "v(outp_i)", "v(t3)"])
+def test_function_missing_column_fails(tmp_path, call, column):
+    make_cases.write_function_folder(tmp_path, drop=[column])
     code, figures, errors = call("post_function", tmp_path, "--settle", 100e-9)
     assert code != 0 and not figures
-    assert "no column v(sin_q)" in errors
-
-
-def test_function_missing_output_column_fails(tmp_path, call):
-    make_cases.write_function_folder(tmp_path, drop=["v(outp_i)"])
-    code, figures, errors = call("post_function", tmp_path, "--settle", 100e-9)
-    assert code != 0 and not figures
-    assert "no column v(outp_i)" in errors
+    assert f"no column {column}" in errors
 
 
 def test_function_q_gain_error_fails_the_row(function_folder, call):
@@ -191,13 +185,6 @@ def test_function_without_margin_columns(tmp_path, call):
     assert code == 0, errors
     assert [name for name, _ in figures] == [name for name in FUNCTION_NAMES if not name.endswith("_min_v")]
     assert "no load_vsd* column" in errors
-
-
-def test_function_missing_pin_fails(tmp_path, call):
-    make_cases.write_function_folder(tmp_path, drop=["v(t3)"])
-    code, figures, errors = call("post_function", tmp_path, "--settle", 100e-9)
-    assert code != 0 and not figures
-    assert "no column v(t3)" in errors
 
 
 def test_function_silent_channel_reads_as_failing_figures(tmp_path, call):
