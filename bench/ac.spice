@@ -6,6 +6,8 @@ vsup vdd 0 {vdd}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 * Made before the first analysis, these live in the const plot and so survive each new ac plot.
 let last_i = 0
 let last_q = 0
@@ -18,6 +20,10 @@ foreach code 0 1 2 3 4
   ac dec 50 1e6 5e9
   let h_i = db((v(outp_i)-v(outn_i))/(v(sip_i)-v(sin_i)))
   let h_q = db((v(outp_q)-v(outn_q))/(v(sip_q)-v(sin_q)))
+  * sweep kept for the datasheet's plot
+  let phase_i = 180/pi*cph((v(outp_i)-v(outn_i))/(v(sip_i)-v(sin_i)))
+  let phase_q = 180/pi*cph((v(outp_q)-v(outn_q))/(v(sip_q)-v(sin_q)))
+  wrdata ac_c{$code}.dat h_i h_q phase_i phase_q
   meas ac gain_i find h_i at=100e6
   meas ac gain_q find h_q at=100e6
   let gain_db = gain_i
