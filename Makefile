@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FUNCTION_LOG := build/signoff/iqvga.sim.function/spec/function/tt/post.log
 
-.PHONY: setup sim check test layout plot signoff sizing clean
+.PHONY: setup sim check test layout plot signoff sizing flow clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -40,6 +40,10 @@ sizing: setup
 	$(PYTHON) sizing/res_unit.py
 	$(PYTHON) sizing/follower_ac.py
 	$(PYTHON) sizing/size.py
+
+# trim_sar through the stock OpenROAD flow, with its violations and slack
+flow:
+	$(PYTHON) flow/run_flow.py
 
 clean:
 	rm -rf build

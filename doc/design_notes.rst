@@ -406,3 +406,28 @@ meet the specification's row at every corner. The function_step row misses at ss
 0.1 dB and stays in ``signoff/pending``. The fix is less capacitance at the sources (the tail
 group alone brings 88 fF and the pair group 83 fF of wiring to each) or a finer grid, such as a
 string of eight units a side.
+
+Gain-trim search logic (trim_sar)
+---------------------------------
+
+**X-optimism hides an unknown state in the reset test.** Icarus takes the ``else`` branch of an
+``if`` on X, so a ``busy`` flag left out of the reset stays X without ever making an output X,
+and a trim multiplexer fed straight from the gain pins reads mid-scale even while the pins are
+X. Both were tried as modified copies of the RTL and the reset test counted 0 for each. In
+hardware the first would start a stray search, and the second would follow the pins through
+reset. We therefore reset every register, trim included, and take trim from a register, so it
+reads 100000 through reset whatever the inputs do. The reset test still counts only what the
+outputs show, so a register left out of the reset has to be caught by reading the RTL.
+
+**Variable indices into packed arrays in the Icarus benches.** Icarus 13 refuses
+``trim[run]`` on a packed two-dimensional net and ``unknown[run][index]`` on a packed
+two-dimensional variable inside a task ("Array index expressions must be constant here"). The
+reset test joins its instances' trim outputs into one flat vector read with ``[6*run +: 6]``
+and keeps its per-run flags in an unpacked array.
+
+**Reset removal after the clock tree.** With the clock propagated, the reset's release arrives
+with a minimum input delay of 0 at the mean clock arrival, and the removal checks of 23 registers
+failed by up to 0.54 ns (trim[3], slow corner) before the repair that follows the tree. That
+repair, run from our own script because the port budgets move with the tree, added one hold
+buffer (a dlygate4sd3) on rst_n, and the routed block holds 0.23 ns of hold slack at the
+fast corner.
