@@ -74,9 +74,10 @@ module trim_logic_tb;
   endfunction
 
   // Loopback settling
-  // The decision is valid only once trim and the pins have been steady for SETTLE - 1 edges,
-  // which is the last moment that still meets a sample SETTLE clocks after the change. Before
-  // then the model answers the opposite, so a search that samples early goes wrong.
+  // We take the gain pins as static through a search and q_high as a level that has settled by
+  // its sample. The decision is valid only once trim and the pins have been steady for
+  // SETTLE - 1 edges, which is the last moment that still meets a sample SETTLE clocks after the
+  // change. Before then the model answers the opposite, so a search that samples early goes wrong.
   logic [5:0] seen_trim = 'x;
   logic [4:1] seen_pins = 'x;
   int steady = 0;
