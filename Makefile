@@ -4,8 +4,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FUNCTION_LOG := build/signoff/iqvga.sim.function/spec/function/tt/post.log
+CORNER ?= tt
+SIM_CORES ?= 2
+MODEL_RUNS := build/signoff/iqvga.sim.model/spec/model
 
-.PHONY: setup sim check test layout plot signoff sizing clean
+.PHONY: setup sim check test layout plot model model-irr model-gain signoff sizing clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -15,9 +18,9 @@ sim: setup
 	$(SIGNOFF) sim signoff/iqvga.toml function --corner tt --samples 0
 	@grep -A5 '^code ' $(FUNCTION_LOG)
 
-check: test layout signoff
+check: test layout model signoff
 
-test: setup
+test: setup model
 	$(PYTHON) -m pytest -q
 
 # drawn gain array, with its I-Q strap report
@@ -27,7 +30,24 @@ layout: setup
 plot: layout
 	$(PYTHON) layout/plot_gain_array.py
 
-signoff: setup layout
+# Verilog-A channel model; OpenVAF compiles for the host CPU unless told otherwise
+model: build/model/channel.osdi
+
+build/model/channel.osdi: model/channel.va
+	@mkdir -p $(@D)
+	openvaf --target_cpu generic -o $@ $<
+
+# Long model records at one corner, not run in CI. The bench runs first, and its fitted
+# parameters then drive the model at a hundred points a decade.
+model-irr: model
+	$(SIGNOFF) sim -j $(SIM_CORES) signoff/iqvga.toml model --corner $(CORNER)
+	$(PYTHON) -m measure.model_records irr --out build/model/irr_$(CORNER).csv $(MODEL_RUNS)/$(CORNER) $(MODEL_RUNS)/$(CORNER)_sample_*
+
+model-gain: model
+	$(SIGNOFF) sim signoff/iqvga.toml model --corner $(CORNER) --samples 0
+	$(PYTHON) -m measure.model_records gain --out build/model/gain_$(CORNER).csv $(MODEL_RUNS)/$(CORNER)
+
+signoff: setup layout model
 	@echo "== open items (signoff/pending)"
 	@grep -v '^#' signoff/pending
 	@for config in $(CONFIGS); do \
