@@ -406,3 +406,50 @@ meet the specification's row at every corner. The function_step row misses at ss
 0.1 dB and stays in ``signoff/pending``. The fix is less capacitance at the sources (the tail
 group alone brings 88 fF and the pair group 83 fF of wiring to each) or a finer grid, such as a
 string of eight units a side.
+
+The channel model: no Laplace filters in OpenVAF
+------------------------------------------------
+
+The first model wrote each section as ``laplace_nd``. OpenVAF crashes on ``laplace_nd`` and
+refuses ``laplace_zp`` as unsupported, so every pole is an internal node with ``ddt``, and each
+zero is built from the derivative of a state that its own equation already gives, so that no
+input is differentiated. OpenVAF also compiles for the host's own CPU unless told otherwise,
+and the Makefile passes ``--target_cpu generic``.
+
+The channel model: fit shape and stability
+------------------------------------------
+
+A core section of one zero, one pole and one pole pair left up to 0.4 deg of misfit between
+1 MHz and 1 GHz, and at ff_cold the linear fit of code 4 put a pole and a zero in the right
+half-plane near 3 GHz. An AC run does not mind, but the model would not be stable. The core
+section now has two real zeros, and the fit starts from a linear Sanathanan-Koerner solution
+with its roots mirrored into the left half-plane, then searches on log frequencies and log q,
+so that every pole stays stable. The worst misfit is now 0.017 dB and 0.17 deg over the five
+corners.
+
+The channel model: I and Q fits in different minima
+---------------------------------------------------
+
+Fitted one by one, the I and Q responses of one run, which differ by about 0.02 dB, landed in
+different minima of the fit with mirror-image residuals of about +-0.004 dB at 100 MHz. The
+model's I/Q ratio then carried an error as large as the IP's whole systematic one. Each channel
+is now fitted from the fit of the mean of I and Q, held to it with a small weight so that only
+what the data ask for moves, and points above 250 MHz count a fifth as much. The remaining
+error of the ratio from 1 to 200 MHz is under 0.01 dB and 0.04 deg at tt. Most of it is coupling
+between the channels, which the block runs see with Q a quarter period behind I and which a
+model of one channel cannot carry, so the model reads about 3 dB more image rejection than the
+IP without mismatch.
+
+The channel model: cost of a run
+--------------------------------
+
+The first block deck walked the codes with ``alterparam`` and ``reset``, as the other benches
+do, and took 24 CPU seconds. Each reset reloaded the three circuits (the core block, the
+followers and the whole IP) at about 1.6 s a code. The pins are now walked with ``alter`` on
+their sources, and the deck runs on KLU, which brings a run to 12 to 14 s on a quiet machine.
+KLU's operating point differs from Sparse's by about 0.009 dB of gain, the same in both channels
+and in the blocks and the IP, which is within the default tolerances.
+
+A decade sweep whose stop is not on its grid is respaced by ngspice to end on the stop, which
+moved the 100 MHz point to 106.6 MHz. The block sweep stops at 1 GHz, and the image-rejection
+band has its own sweep from 1 to 200 MHz.

@@ -55,8 +55,8 @@ not the same draws, because the extracted netlist holds its devices in another o
 | Output common mode | 0.3 to 0.7 V | 0.413 to 0.494 | 0.413 to 0.493 | met |
 | CMFB phase margin | at least 60 deg | 79.77 (ff_cold) | 76.45 (ff_cold) | met |
 | Bias settling after 1 us and 1 ms ramps | at most 10 us | 0.198 (ss_cold) | 0.193 (ss_cold) | met |
-| Verilog-A model against the transistors | at most 0.25 dB | | | not built |
-| Image rejection 1 to 200 MHz by the model (stretch) | at least 40 dBc | | | not built |
+| Verilog-A model against the transistors, gain at 100 MHz | at most 0.25 dB | | 0.0065 (ss_hot) | met, see below |
+| Image rejection 1 to 200 MHz by the model (stretch), 30 samples | at least 40 dBc | | 43.41 (tt, sample 29) | met at tt, see below |
 | Trim logic, reset, flow violations and slack | see the limits | | | not built |
 
 `signoff run signoff/gain_array.toml` judges the drawn array alone: zero DRC errors in Magic and
@@ -77,9 +77,104 @@ The whole-circuit rows with no mismatch come from the function bench's nominal r
 items are in `signoff/pending`, which CI prints, and the design notes (`doc/design_notes.rst`)
 give the record of each failure met, with the first step at 20 MHz among them.
 
+The two model rows were not part of that run. They come from `signoff sim` of the model bench
+on commit 6c92306, with the array extracted: model_agreement at all five corners without
+mismatch (0.0042 at ff_cold to 0.0065 dB at ss_hot), and irr_wideband over the 30 samples at
+tt alone. The other four corners' samples of irr_wideband have not been run yet.
+
+## Channel model
+
+`model/channel.va` is an OpenVAF Verilog-A model of one channel for small-signal (AC) work,
+compiled by `make model` into `build/model/channel.osdi`. It reads the gain pins like the IP
+and counts the pins that are high to pick the code. Its transfer from the source voltage behind
+the 50 ohm resistors to the differential output at the mixer load is
+
+    H(s) = gain_k (1 + s/wz_k)(1 + s/wz2_k) / ((1 + s/wp_k)(1 + s/(q_k w0_k) + s^2/w0_k^2))
+           x follower_gain (1 + s/wfz) / (1 + s/(follower_q wf0) + s^2/wf0^2)
+
+for code k. The first zero of the core is the degeneration zero (the source capacitance across
+R_S/2, at about 170 MHz at the 0 dB code), the pole near 550 MHz is the core output, and the
+pair and the second zero take up what lies above 1 GHz. Each pole and zero is realised with an
+internal node and `ddt`. The input draws no current and the output is ideal, since the mixer
+load is already in the parameters.
+
+| Port | Description |
+|---|---|
+| inp, inn | Differential input, driven through the source resistors |
+| outp, outn | Differential output, at vocm common mode |
+| t1..t4 | Gain pins, high above half of vdd |
+| vdd, vss | Supply, for the pins' threshold |
+
+| Parameter | Unit | Description |
+|---|---|---|
+| gain0..gain4 | V/V | Core gain of each code, referred to the source |
+| zero0..zero4, second_zero0..second_zero4 | Hz | Core zeros, negative in the right half-plane |
+| pole0..pole4 | Hz | Core pole |
+| pair0..pair4, q0..q4 | Hz, 1 | Natural frequency and quality factor of the core's pole pair |
+| follower_gain, follower_zero, follower_pair, follower_q | V/V, Hz, Hz, 1 | Follower into the mixer load |
+| vocm | V | Output common mode (0.45) |
+
+The model bench (`measure/model_bench.py`, a command bench) runs once for each corner and
+sample. One ngspice process runs the block decks (`bench/model_blocks.spice`) and the whole IP
+through the rig, walking the five codes with `alter` on the pin sources. The gain core block is
+both channels of the array with their loads, bias and pin buffers, driven as in the rig and
+loaded by the followers with the mixer load. Its gain is referred to the source voltage. The
+follower block is each channel's follower alone, driven through 1 kohm from vcmref and loaded
+by the mixer load, and its gain is taken from its own gate. Each block's AC response from
+1 MHz to 1 GHz is fitted with the section above (`measure/model_fit.py`), and each channel
+gets its own parameters, so the block runs' mismatch reaches the model. A second ngspice
+process runs both channel models (`bench/model_channel.spice`). The whole IP's response is used
+only for the comparison at 100 MHz. The bench prints:
+
+| Figure | Meaning |
+|---|---|
+| gain_error_db | Worst magnitude of model gain less IP gain at 100 MHz, every code, both channels |
+| irr_db | Least image rejection of the model from 1 to 200 MHz, every code |
+| model_irr_100mhz_db, transistor_irr_100mhz_db | Least image rejection at 100 MHz of the model and of the whole IP |
+| fit_error_db, fit_error_deg | Worst misfit of any block fit from 1 MHz to 1 GHz |
+| cpu_s | CPU time of the run, ngspice included |
+
+A run took 12 to 17 CPU seconds without mismatch, and 14 to 28 in the tt samples, two at a time on a
+shared machine. Without mismatch, the model's image rejection at 100 MHz reads
+about 3 dB higher than the whole IP's (60.0 against 57.5 dBc at ss_cold). The IP's systematic
+I/Q error comes partly from coupling between the channels, which a model of one channel cannot
+carry. In the samples, the block runs draw their own mismatch, apart from the whole IP's, so
+the model's gain differs from the IP's by up to 0.27 dB at tt (mostly through the bias's
+single-unit resistor, which sets every current). The I/Q ratio is not moved by that, because
+each bias serves both of its channels, and model_agreement is judged without mismatch.
+
+Two make targets, not run in CI, give longer records from the model at one corner
+(`CORNER=tt` by default):
+
+```
+make model-irr    # bench with its 30 samples, then image rejection from 1 to 200 MHz at 100 points a decade: build/model/irr_CORNER.csv
+make model-gain   # bench without mismatch, then gain and phase from 1 MHz to 1 GHz at 100 points a decade: build/model/gain_CORNER.csv
+```
+
+At tt on commit 6c92306, `make model-irr` printed a least image rejection of 43.41 dBc (code 0,
+sample 29), and for every code the least value fell at 200 MHz:
+
+| Code | Least dBc | Sample |
+|---|---|---|
+| 0 | 43.41 | 29 |
+| 1 | 45.06 | 25 |
+| 2 | 44.88 | 25 |
+| 3 | 44.54 | 29 |
+| 4 | 45.52 | 29 |
+
+`make model-gain` printed the model's gain of channel I without mismatch at tt (dB):
+
+| Code | 1 MHz | 10 MHz | 100 MHz | 200 MHz | 500 MHz | 1 GHz | -3 dB (MHz) |
+|---|---|---|---|---|---|---|---|
+| 0 | -1.138 | -1.125 | -0.025 | 1.947 | 5.160 | 4.842 | above 1000 |
+| 1 | 2.552 | 2.555 | 2.884 | 3.625 | 5.214 | 4.550 | above 1000 |
+| 2 | 5.594 | 5.595 | 5.643 | 5.750 | 5.792 | 4.401 | above 1000 |
+| 3 | 8.639 | 8.638 | 8.552 | 8.305 | 6.984 | 4.400 | 758 |
+| 4 | 11.608 | 11.607 | 11.467 | 11.068 | 8.952 | 5.015 | 542 |
+
 ## Getting started
 
-On a fresh machine of the project's kind (ngspice, the SKY130 kit under `$PDK_ROOT` and
+On a fresh machine of the project's kind (ngspice, OpenVAF, the SKY130 kit under `$PDK_ROOT` and
 `signoff` installed), each of these commands does its own set-up:
 
 ```
@@ -87,7 +182,8 @@ make sim      # the function bench at tt without mismatch: gain, image rejection
 make check    # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make sizing` rebuilds the gm/ID tables and prints the sizing (`sizing/size.py`), the resistor
+`make model` compiles the channel model, and `make model-irr` and `make model-gain` write its
+long records (see above). `make sizing` rebuilds the gm/ID tables and prints the sizing (`sizing/size.py`), the resistor
 unit check and the follower's AC run. `make layout` draws the gain array into
 `build/gds/gain_array.gds` and prints the I-Q difference of its source straps, and `make plot`
 redraws `doc/gain_array.png` from it.
@@ -104,8 +200,9 @@ that everything that failed is on the pending list in `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | `netlist/` | One cell per file: gain_array, load_cmfb, follower, bias, pin_buffer, and the top level iqvga |
-| `bench/` | ngspice decks, one per bench, with the shared rig (sources and mixer load) and static pins |
-| `measure/` | FFT harmonics, image rejection from I and Q waveforms, the start-up figure, and the post scripts of the hd3, function and startup benches |
+| `bench/` | ngspice decks, one per bench, with the shared rig (sources and mixer load) and static pins, and the model bench's block and channel decks |
+| `model/` | The Verilog-A channel model |
+| `measure/` | FFT harmonics, image rejection from I and Q waveforms, the start-up figure, the post scripts of the hd3, function and startup benches, and the model bench with its fits and long records |
 | `sizing/` | gm/ID sweeps and tables, the resistor unit check, the follower AC run, and the budget solver |
 | `layout/` | The gdstk script of the gain array and the script of its plot |
 | `signoff/` | The sign-off configurations (the whole IP, and the drawn array), the locked limits and the pending list |
