@@ -15,6 +15,7 @@ from measure.model_bench import (OSDI, at_frequency, check_log, fit_blocks, gain
                                  irr_db, model_card, read_block_runs, resolve_deck,
                                  run_model, worst_irr_db)
 from measure.model_fit import Section, fit_section  # noqa: E402
+from measure.model_records import bandwidth_hz, load_run  # noqa: E402
 
 FREQ = 1e6 * 10 ** (np.arange(25) / 8)
 
@@ -222,3 +223,20 @@ def test_verilog_a_model_follows_its_sections(tmp_path):
             assert np.allclose(responses[f"model_{channel}"], expected, rtol=1e-6)
         band_freq, _ = band[code]
         assert band_freq[0] == pytest.approx(1e6) and band_freq[-1] == pytest.approx(200e6)
+
+
+# Long records
+
+def test_record_bandwidth_of_a_single_pole():
+    freq = 1e6 * 10 ** (np.arange(301) / 100)
+    gain_db = 20 * np.log10(np.abs(Section(4.0, [], [500e6], []).response(freq)))
+    assert bandwidth_hz(freq, gain_db) == pytest.approx(500e6 * math.sqrt(10**0.3 - 1), rel=1e-4)
+    assert bandwidth_hz(freq, np.zeros_like(freq)) is None
+
+
+def test_record_needs_the_bench_parameters(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        load_run(tmp_path)
+    (tmp_path / "parameters.json").write_text('{"vdd": 1.8, "channels": ')
+    with pytest.raises(MeasureError, match="not JSON"):
+        load_run(tmp_path)

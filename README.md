@@ -139,9 +139,12 @@ shared machine. Without mismatch, the model's image rejection at 100 MHz reads
 about 3 dB higher than the whole IP's (60.0 against 57.5 dBc at ss_cold). The IP's systematic
 I/Q error comes partly from coupling between the channels, which a model of one channel cannot
 carry. In the samples, the block runs draw their own mismatch, apart from the whole IP's, so
-the model's gain differs from the IP's by up to 0.27 dB at tt (mostly through the bias's
-single-unit resistor, which sets every current). The I/Q ratio is not moved by that, because
-each bias serves both of its channels, and model_agreement is judged without mismatch.
+the model's gain differs from the IP's by up to 0.27 dB at tt. In the worst sample (24) the core
+block's gain sat 0.15 to 0.21 dB above the IP's core at every code, while the followers agreed
+within 0.02 dB, and the two bias cells' vcmref differed by 41 mV (vbn by 5 mV). A shift common to
+every code is what a moved load operating point would give, and it is common to I and Q, which
+share each bias, so the model's I/Q ratio keeps its meaning. model_agreement is judged without
+mismatch.
 
 Two make targets, not run in CI, give longer records from the model at one corner
 (`CORNER=tt` by default):
