@@ -40,6 +40,7 @@ sizing: setup
 	$(PYTHON) sizing/res_unit.py
 	$(PYTHON) sizing/follower_ac.py
 	$(PYTHON) sizing/size.py
+	$(PYTHON) sizing/trim_switch.py
 
 clean:
 	rm -rf build

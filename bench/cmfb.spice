@@ -14,7 +14,7 @@ rs_qp scm inp_q 50
 rs_qn scm inn_q 50
 
 * the IP with each centre tap kept apart from its CMFB input for the probes
-xcore vdd 0 inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q t1 t2 t3 t4 tap_i ota_i tap_q ota_q iqvga_core
+xcore vdd 0 inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q t1 t2 t3 t4 trim0 trim1 trim2 trim3 trim4 trim5 tap_i ota_i tap_q ota_q iqvga_core
 
 * mixer load
 cl_ip outp_i 0 300f

@@ -18,6 +18,15 @@ rt2 pt2 t2 1k
 rt3 pt3 t3 1k
 rt4 pt4 t4 1k
 
+* trim pins at mid-scale, trim5 rising with the supply
+vtrim5 ptrim5 0 pwl(0 0 {tramp} {vdd})
+rtrim0 0 trim0 1k
+rtrim1 0 trim1 1k
+rtrim2 0 trim2 1k
+rtrim3 0 trim3 1k
+rtrim4 0 trim4 1k
+rtrim5 ptrim5 trim5 1k
+
 * Gear integration and the KLU solver: with the drawn array extracted, the trapezoidal rule and
 * the default solver took about 13 minutes a run, and these about a quarter of that.
 .options method=gear klu

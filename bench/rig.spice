@@ -22,7 +22,7 @@ rs_in sin_i inn_i 50
 rs_qp sip_q inp_q 50
 rs_qn sin_q inn_q 50
 
-xdut vdd 0 inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q t1 t2 t3 t4 iqvga
+xdut vdd 0 inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q t1 t2 t3 t4 trim0 trim1 trim2 trim3 trim4 trim5 iqvga
 
 * mixer load
 cl_ip outp_i 0 {cload}

@@ -1,12 +1,12 @@
 * iqvga: matched I/Q baseband variable-gain driver
-.subckt iqvga vdd vss inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q t1 t2 t3 t4
+.subckt iqvga vdd vss inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q t1 t2 t3 t4 trim0 trim1 trim2 trim3 trim4 trim5
 * each centre tap joins its CMFB amplifier's input
-xcore vdd vss inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q t1 t2 t3 t4 cm_i cm_i cm_q cm_q iqvga_core
+xcore vdd vss inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q t1 t2 t3 t4 trim0 trim1 trim2 trim3 trim4 trim5 cm_i cm_i cm_q cm_q iqvga_core
 .ends iqvga
 
 * Centre taps (cm_i, cm_q, on the array) and CMFB inputs (ota_i, ota_q) are separate ports,
 * so that the cmfb bench can break each common-mode loop between them.
-.subckt iqvga_core vdd vss inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q t1 t2 t3 t4 cm_i ota_i cm_q ota_q
+.subckt iqvga_core vdd vss inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q t1 t2 t3 t4 trim0 trim1 trim2 trim3 trim4 trim5 cm_i ota_i cm_q ota_q
 
 xpins t1 t2 t3 t4 g1 g2 g3 g4 vdd vss pin_buffer
 xbias vbn vbf vbo vcmref vdd vss bias
@@ -15,6 +15,10 @@ xload_i dp_i dn_i ota_i vcmref vbo vdd vss load_cmfb
 xload_q dp_q dn_q ota_q vcmref vbo vdd vss load_cmfb
 xfol_i dp_i dn_i outp_i outn_i vbf vdd vss follower
 xfol_q dp_q dn_q outp_q outn_q vbf vdd vss follower
+
+* gain trim, I's held at mid-scale so that both inputs carry the same shunt
+xtrim_i inp_i inn_i vss vss vss vss vss vdd vdd vss trim_dac
+xtrim_q inp_q inn_q trim0 trim1 trim2 trim3 trim4 trim5 vdd vss trim_dac
 
 * estimated wire loads between blocks
 * The drawn gain array carries its own wiring, gate lines included, in its extraction.

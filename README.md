@@ -88,7 +88,7 @@ make check    # pytest, then signoff run on every configuration in signoff/
 ```
 
 `make sizing` rebuilds the gm/ID tables and prints the sizing (`sizing/size.py`), the resistor
-unit check and the follower's AC run. `make layout` draws the gain array into
+unit check, the follower's AC run and the trim DAC's Ron/R per bit (`sizing/trim_switch.py`). `make layout` draws the gain array into
 `build/gds/gain_array.gds` and prints the I-Q difference of its source straps, and `make plot`
 redraws `doc/gain_array.png` from it.
 
@@ -103,10 +103,10 @@ that everything that failed is on the pending list in `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | One cell per file: gain_array, load_cmfb, follower, bias, pin_buffer, and the top level iqvga |
+| `netlist/` | One cell per file: gain_array, load_cmfb, follower, bias, pin_buffer, trim_dac, and the top level iqvga |
 | `bench/` | ngspice decks, one per bench, with the shared rig (sources and mixer load) and static pins |
-| `measure/` | FFT harmonics, image rejection from I and Q waveforms, the start-up figure, and the post scripts of the hd3, function and startup benches |
-| `sizing/` | gm/ID sweeps and tables, the resistor unit check, the follower AC run, and the budget solver |
+| `measure/` | FFT harmonics, image rejection from I and Q waveforms, the start-up figure, the post scripts of the hd3, function and startup benches, and the trim search bench |
+| `sizing/` | gm/ID sweeps and tables, the resistor unit check, the follower AC run, the budget solver, and the trim switch sizing |
 | `layout/` | The gdstk script of the gain array and the script of its plot |
 | `signoff/` | The sign-off configurations (the whole IP, and the drawn array), the locked limits and the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
