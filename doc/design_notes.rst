@@ -406,3 +406,44 @@ meet the specification's row at every corner. The function_step row misses at ss
 0.1 dB and stays in ``signoff/pending``. The fix is less capacitance at the sources (the tail
 group alone brings 88 fF and the pair group 83 fF of wiring to each) or a finer grid, such as a
 string of eight units a side.
+
+Gain trim
+---------
+
+A parameter named like a subcircuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first trim netlist called its strings ``trim_bit0`` to ``trim_bit5``, and
+``bench/pins.spice`` set the trim pins from parameters of the same names. Under the
+HSPICE-compatible mode that signoff runs ngspice in, every bench then stopped with "Undefined
+parameter [trim_bit0]". The strings are now ``trim_string0`` to ``trim_string5``.
+
+Q's phase moves with its trim code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An off switch has its gate at vdd and its well at the midpoint, so the pfet is in accumulation
+and its whole gate capacitance (84 fF for the MSB) hangs from the midpoint to a quiet node.
+Together with the well junction, that makes an off string a resistor into a capacitor, whose
+admittance has a phase, while an on string is a plain resistor to a virtual ground. Q's phase
+therefore moves with its code. Across the source alone (50 ohm a side, no IP), at tt and 100
+MHz, it goes from -0.20 to +0.25 degrees against mid-scale over codes 0 to 63, while the gain
+moves by +0.27 to -0.25 dB, and the major carry (31 to 32) steps the phase by 0.07 degrees.
+The lower bits show it most, because their large resistance sits in front of the same fixed
+well and wiring capacitance.
+
+Two changes were tried in the same test: 1 um fingers (Ron/R about 9 %) gave -0.12 to +0.18
+degrees, and a 100 kohm resistor in front of each gate gave -0.13 to +0.21 degrees, both with
+the same step at the major carry. Neither removes the lower bits' share, so we kept 2 um
+fingers and a direct gate. Over a typical correction of 15 codes the trim moves Q's phase by
+about 0.1 degree, about 58 dBc on its own. In the samples run, a low Q came with a positive
+phase error, so the trim mostly reduced it. The worst trimmed result, 51.3 dBc at ss_hot
+(sample 5), is set by the phase error that is left after the trim (0.31 degrees).
+
+The search ends one code low at a balance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic keeps a bit only while Q is above I, so the search ends with Q up to one LSB above I.
+With no mismatch at tt, Q equals I at mid-scale (130 dBc before trim), the first decision is 0,
+and the search ends at code 31 with Q 0.011 dB high (61 dBc). A part that needs no trim can
+thus come out a little worse, as ss_cold sample 4 did (66.2 dBc before trim, 60.5 dBc after).
+Every trimmed figure stays well above the 50 dBc target, so the logic is left as it is.

@@ -5,10 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 concrete failing cases through it by hand. A second review of the plan added one case on the
 start-up figure (S1 below). A later review of the drawn gain array and the gain trim added T1 to
 T5. The table keeps each finding, the fix that went into the design, and the test or run that
-covers it, with its result. The gain trim is not built yet, so T1, T2 and T5 name the runs that
-will cover them and have no result. Results are from ``signoff run
-signoff/iqvga.toml`` on the schematic (five corners, 30 mismatch samples for the irr row), from
-``sizing/size.py`` and ``sizing/follower_ac.py``, and from ``pytest``, as named in each row.
+covers it, with its result. Results are from ``signoff run signoff/iqvga.toml`` on the
+schematic (five corners, 30 mismatch samples for the irr row), from ``sizing/size.py``,
+``sizing/follower_ac.py`` and ``sizing/trim_switch.py``, from ``signoff sim`` of single benches,
+and from ``pytest``, as named in each row.
 
 .. list-table::
    :header-rows: 1
@@ -109,16 +109,22 @@ signoff/iqvga.toml`` on the schematic (five corners, 30 mismatch samples for the
      - high
      - Each trim switch is a pfet_01v8_lvt in its own n-well tied to the midpoint, on with its
        gate at 0 V (VSG = 1.05 V with no body effect).
-     - Not built yet, because the gain trim is later work. A sizing run of Ron/R per bit at the
-       midpoint's bias at every corner will cover it, and the trim search bench at ss_cold.
+     - ``sizing/trim_switch.py`` at the midpoint's bias (1.05 V, gate at 0 V, well on the
+       midpoint): Ron/R is 4.5 to 5.2 % at tt, 4.7 to 5.5 % at ss_cold and at most 5.6 %
+       (ss_hot) over the five corners, and the least step between codes is 0.93 LSB
+       (ss_cold). The trim search at ss_cold (``signoff sim signoff/iqvga.toml trim --corner
+       ss_cold --samples 5``, commit df09caf) takes the worst of 5 samples from 46.0 to
+       53.3 dBc.
    * - T2
      - Each gain step has its own degeneration units, so one trim code for every step leaves
        about 47 to 50 dBc at the worst sample.
      - medium
      - trim_sar keeps one code per gain step, selected by the gain pins, and each step is
        calibrated on its own.
-     - Not built yet. The trim search bench will print the image rejection of every step at its
-       own code.
+     - The trim search bench prints the image rejection of every step at its own code. At tt
+       over 30 samples (``signoff sim signoff/iqvga.toml trim --corner tt``, commit df09caf)
+       the worst is 53.7 dBc after trim against 42.2 dBc before, and the codes of one part
+       differ by up to 3 between steps (sample 27: 20, 22, 22, 22, 23).
    * - T3
      - The extraction is capacitance only, so strap resistance never reaches a row. At +12 dB,
        1.4 ohm of I-Q difference in one degeneration half spends the whole 0.05 dB systematic
@@ -148,12 +154,15 @@ signoff/iqvga.toml`` on the schematic (five corners, 30 mismatch samples for the
        0.015 dB at most (+12 dB at ss_hot, 11.163 to 11.148 dB), steps by 0.007 dB at most,
        and the irr samples (3 per corner) by 0.13 dB at most. The bandwidth at +12 dB fell
        from 499 to 480 MHz at tt and from 402 to 391 MHz at ss_hot, because it now includes
-       the 50 ohm sources against the input capacitance. The trim search at a known shunt
-       step, which must show its size and sign, waits for the trim.
+       the 50 ohm sources against the input capacitance. ``tests/test_trim_shunt.py`` puts
+       10 kohm (about 10 LSBs) across Q's inputs and runs the trim search at tt with no
+       mismatch: Q's code at 0 dB falls from 31 to 22.
    * - T5
      - A trim search that sweeps all 64 codes at each of five steps is 320 AC points a run, 2.7
        to 4 CPU-hours over 150 runs.
      - low
      - The trim search bench applies the logic's decisions in turn, about six trial points a
        step and 35 a run, in one ngspice process per run.
-     - Not built yet. The CI time of the landing that adds the trim search will cover it.
+     - The trim search bench takes 35 AC points and about 42 CPU-seconds a run (30 runs at tt
+       took 21 CPU-minutes), so its 50 runs (30 at tt, 5 at each other corner) add about 35
+       CPU-minutes to CI.
