@@ -60,6 +60,7 @@ sizing: setup
 	$(PYTHON) sizing/res_unit.py
 	$(PYTHON) sizing/follower_ac.py
 	$(PYTHON) sizing/size.py
+	$(PYTHON) sizing/trim_switch.py
 
 # trim_sar through the stock OpenROAD flow, with its violations and slack
 flow:

@@ -22,6 +22,8 @@ ccore_inp_i core_inp_i 0 20f
 ccore_inn_i core_inn_i 0 20f
 ccore_inp_q core_inp_q 0 20f
 ccore_inn_q core_inn_q 0 20f
+xcore_trim_i core_inp_i core_inn_i 0 0 0 0 0 vdd vdd 0 trim_dac
+xcore_trim_q core_inp_q core_inn_q trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 trim_dac
 
 * gain pins from the same pin sources, through their own 1 kohm
 rcore_t1 pt1 core_t1 1k
