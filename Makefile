@@ -50,10 +50,19 @@ model-gain: model
 signoff: setup layout model
 	@echo "== open items (signoff/pending)"
 	@grep -v '^#' signoff/pending
-	@for config in $(CONFIGS); do \
+	@# every configuration at once, so the small ones fill the cores that the last long runs leave
+	@mkdir -p build/logs
+	@pids=""; \
+	for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
 		echo "== $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+		cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 sizing: setup
 	$(PYTHON) sizing/gmid.py

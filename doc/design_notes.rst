@@ -520,3 +520,14 @@ With no mismatch at tt, Q equals I at mid-scale (130 dBc before trim), the first
 and the search ends at code 31 with Q 0.011 dB high (61 dBc). A part that needs no trim can
 thus come out a little worse, as ss_cold sample 4 did (66.2 dBc before trim, 60.5 dBc after).
 Every trimmed figure stays well above the 50 dBc target, so the logic is left as it is.
+
+The function bench's time step
+------------------------------
+
+The function bench is the longest part of CI (about 4 CPU-minutes a run, 30 runs). A maximum
+step of 1 ns in place of 0.5 ns halves its time, and at tt it gives the same image rejection
+(71.40 against 71.49 dBc) and steps (within 0.002 dB). It moves the output common mode from
+0.452 to 0.440 V, though, while the operating point puts it at 0.453 V, so the coarser step is
+not converged and the bench keeps 0.5 ns. These three figures are from ``signoff sim
+signoff/iqvga.toml function --corner tt --samples 0`` with each step, and an operating-point
+deck run the same way, on 2026-12-20.
