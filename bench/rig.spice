@@ -5,6 +5,7 @@
 .include netlist/bias.spice
 .include netlist/load_cmfb.spice
 .include netlist/follower.spice
+.include netlist/trim_dac.spice
 
 * baseband sources, 50 ohm each side at 1.05 V; I is a cosine, Q a sine
 * Benches refer every gain to the source voltage (sip - sin), not to the IP's pins, so that a

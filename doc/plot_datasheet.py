@@ -119,7 +119,7 @@ def plot_trim(spec, out):
     axes.set_xlabel("mismatch sample, tt")
     axes.set_ylabel("worst image rejection over steps (dBc)")
     axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7, loc="upper right")
+    axes.legend(fontsize=7, loc="lower left")
     save(figure, out / "datasheet_trim.png")
 
 
@@ -177,17 +177,43 @@ def print_budget(spec):
               f"{100 * sigma_eps:11.3f}  {sigma_phi:13.3f}  {worst:23.4f}  {len(runs):7d}")
 
 
+# output common mode at power-up, from the function bench's nominal runs
+
+POWER_UP_END = 3e-6
+SETTLED_V = 0.01
+
+
+def print_power_up(spec):
+    print("corner    channel  peak V  at us  trough after peak V  at us  within 10 mV of 3 us value from us")
+    for corner in CORNERS:
+        record = read_wrdata(spec / "function" / corner / "function.dat")
+        time = record.time
+        window = time <= POWER_UP_END
+        for channel in ("i", "q"):
+            common = (record.column(f"v(outp_{channel})") + record.column(f"v(outn_{channel})"))[window] / 2
+            t = time[window]
+            peak = int(np.argmax(common))
+            trough = peak + int(np.argmin(common[peak:]))
+            outside = np.nonzero(np.abs(common - common[-1]) > SETTLED_V)[0]
+            settled = t[outside[-1] + 1] if outside.size else t[0]
+            print(f"{corner:8s}  {channel.upper():7s}  {common[peak]:6.3f}  {1e6 * t[peak]:5.2f}  "
+                  f"{common[trough]:19.3f}  {1e6 * t[trough]:5.2f}  {1e6 * settled:34.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", default="build/signoff/iqvga/spec", help="spec folder of a whole sign-off run")
     parser.add_argument("--model-record", default="build/model/irr_tt.csv", help="model image rejection record")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
-    parser.add_argument("--budget", action="store_true", help="print the image-rejection budget and draw nothing")
+    parser.add_argument("--tables", action="store_true",
+                        help="print the image-rejection budget and the power-up excursion, and draw nothing")
     args = parser.parse_args(argv)
     spec, out = ROOT / args.spec, ROOT / args.out
     try:
-        if args.budget:
+        if args.tables:
             print_budget(spec)
+            print()
+            print_power_up(spec)
             return 0
         plot_gain(spec, out)
         plot_model_irr(ROOT / args.model_record, out)
