@@ -79,3 +79,22 @@ def noise_shares(values, tolerance=0.01):
         raise MeasureError(f"device contributions add to {math.sqrt(summed):.4g} V/sqrt(Hz), "
                            f"the total is {total:.4g}")
     return {name: 100 * value / (total * total) for name, value in power.items()}
+
+
+def cell_of(name):
+    """Instance of the top level that holds a device (xload_i, xarray, ...), or bench outside the IP."""
+    for prefix in ("onoise.m.", "onoise_r.", "onoise_d."):
+        if name.startswith(prefix):
+            path = name[len(prefix):].split(".")
+            if len(path) > 2 and path[:2] == ["xdut", "xcore"]:
+                return path[2]
+    return "bench"
+
+
+def cell_shares(values):
+    """Share of the output noise power of each instance of the top level, in percent."""
+    total = values[TOTAL]
+    power = {}
+    for name, density in device_entries(values).items():
+        power[cell_of(name)] = power.get(cell_of(name), 0.0) + density * density
+    return {name: 100 * value / (total * total) for name, value in power.items()}

@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from measure import MeasureError
-from measure.noise import noise_shares, read_noise_print
+from measure.noise import cell_shares, noise_shares, read_noise_print
 from measure.waveform import signoff_dir
 
 CODES = range(5)
@@ -22,7 +22,8 @@ def main(argv=None):
             for frequency in FREQUENCIES_MHZ:
                 path = folder / f"noise_c{code}_{frequency}mhz.txt"
                 try:
-                    shares = noise_shares(read_noise_print(path))
+                    values = read_noise_print(path)
+                    shares = noise_shares(values)
                 except MeasureError as error:
                     raise MeasureError(f"{path.name}: {error}") from None
                 # The kit's res_xhigh_po can lose its noise in ngspice, so a silent poly resistor is an error.
@@ -32,6 +33,9 @@ def main(argv=None):
                 figures.append((f"res_noise_pct_c{code}_{frequency}mhz", resistor))
                 print(f"code {code} at {frequency} MHz: "
                       + ", ".join(f"{name} {share:.1f} %" for name, share in sorted(shares.items())),
+                      file=sys.stderr, flush=True)
+                cells = sorted(cell_shares(values).items(), key=lambda item: -item[1])
+                print("  by instance: " + ", ".join(f"{name} {share:.1f} %" for name, share in cells),
                       file=sys.stderr, flush=True)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

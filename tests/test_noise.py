@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from measure import MeasureError
-from measure.noise import device_entries, noise_shares, read_noise_print
+from measure.noise import cell_shares, device_entries, noise_shares, read_noise_print
 
 CASES = Path(__file__).resolve().parent / "cases" / "noise"
 
@@ -23,9 +23,9 @@ def test_shares_of_known_print():
 def test_parts_of_a_device_are_not_counted_again():
     devices = device_entries(read_noise_print(CASES / "two_kinds.txt"))
     assert sorted(devices) == [
-        "onoise.m.xdut.xload.xmlp.msky130_fd_pr__pfet_01v8_lvt",
-        "onoise_r.xdut.xarray.x1.rbody",
-        "onoise_r.xdut.xarray.x1.rhead",
+        "onoise.m.xdut.xcore.xload.xmlp.msky130_fd_pr__pfet_01v8_lvt",
+        "onoise_r.xdut.xcore.xarray.x1.rbody",
+        "onoise_r.xdut.xcore.xarray.x1.rhead",
         "onoise_rs_ip",
     ]
 
@@ -53,3 +53,10 @@ def test_post_script_fails_without_its_prints(tmp_path):
     assert done.returncode != 0
     assert "noise_c0_1mhz.txt" in done.stderr
     assert done.stdout == ""
+
+
+def test_cell_shares_of_known_print():
+    shares = cell_shares(read_noise_print(CASES / "two_kinds.txt"))
+    assert shares["xload"] == pytest.approx(64.0, abs=0.01)
+    assert shares["xarray"] == pytest.approx(100 * (24**2 + 10**2) / 50**2, abs=0.01)
+    assert shares["bench"] == pytest.approx(100 * 224 / 2500, abs=0.01)
