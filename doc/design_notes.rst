@@ -531,3 +531,17 @@ step of 1 ns in place of 0.5 ns halves its time, and at tt it gives the same ima
 not converged and the bench keeps 0.5 ns. These three figures are from ``signoff sim
 signoff/iqvga.toml function --corner tt --samples 0`` with each step, and an operating-point
 deck run the same way, on 2026-12-20.
+
+The channel model: a free pole on the schematic
+-----------------------------------------------
+
+The model bench, run on the schematic gain array for the datasheet's schematic column, failed at
+three corners. At tt a trial step of the fit took a pole's log-frequency out of range, and
+``math.exp`` raised an overflow. At ss_cold, once that was caught, the fit of the +6 and +9 dB
+cores put the single pole at 5e25 and 2.5e30 MHz, since the schematic's core is shaped by the
+pole pair alone. The fit was good, but the model's node for that pole no longer solved, and the
+model's gain read 149 and 228 dB. The fit now evaluates the poles with ``np.exp``, so an
+out-of-range step costs infinity and is refused, and it holds every pole and pair frequency at or
+below 1 THz. The extracted array's figures did not move (model_agreement 0.004562 dB at tt before
+and after), and the schematic then meets the row at every corner (0.0006 to 0.0034 dB).
+``tests/test_model.py`` keeps the ss_cold block responses as a case.

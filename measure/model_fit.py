@@ -10,6 +10,11 @@ from measure import MeasureError
 # Fits work in s / (2 pi FREQ_SCALE), which keeps the coefficients near 1.
 FREQ_SCALE = 1e9
 
+# Poles and pair frequencies are held at or below 1 THz, a thousand times the top of the fitted
+# band. A response that needs no more poles than it has leaves one free, and the search can push it
+# to 1e25 Hz or beyond, where the model's internal node no longer solves in ngspice.
+LOG_LIMIT = math.log(1e12 / FREQ_SCALE)
+
 
 @dataclass
 class Section:
@@ -157,11 +162,11 @@ def _to_section(theta, zeros, poles, pairs):
     index = 1
     zero_list = [math.inf if theta[index + k] == 0 else FREQ_SCALE / float(theta[index + k]) for k in range(zeros)]
     index += zeros
-    single = [FREQ_SCALE * math.exp(theta[index + k]) for k in range(poles)]
+    single = [FREQ_SCALE * math.exp(min(theta[index + k], LOG_LIMIT)) for k in range(poles)]
     index += poles
     pair_list = []
     for _ in range(pairs):
-        pair_list.append((FREQ_SCALE * math.exp(theta[index]), math.exp(theta[index + 1])))
+        pair_list.append((FREQ_SCALE * math.exp(min(theta[index], LOG_LIMIT)), math.exp(theta[index + 1])))
         index += 2
     return Section(gain, zero_list, single, pair_list)
 
@@ -172,11 +177,13 @@ def _residual(theta, s, response, zeros, poles, pairs):
     for _ in range(zeros):
         model = model * (1 + s * theta[index])
         index += 1
+    # A trial step can take a log-frequency out of range: np.exp gives inf there, and the cost
+    # rejects the step, where math.exp would raise.
     for _ in range(poles):
-        model = model / (1 + s / math.exp(theta[index]))
+        model = model / (1 + s / np.exp(min(theta[index], LOG_LIMIT)))
         index += 1
     for _ in range(pairs):
-        natural, q = math.exp(theta[index]), math.exp(theta[index + 1])
+        natural, q = np.exp(min(theta[index], LOG_LIMIT)), np.exp(theta[index + 1])
         model = model / (1 + s / (q * natural) + (s / natural) ** 2)
         index += 2
     difference = np.log(model / response)

@@ -18,6 +18,7 @@ from measure.model_fit import Section, fit_section  # noqa: E402
 from measure.model_records import bandwidth_hz, load_run  # noqa: E402
 
 FREQ = 1e6 * 10 ** (np.arange(25) / 8)
+CASES = ROOT / "tests" / "cases"
 
 
 # Sections
@@ -43,6 +44,16 @@ def test_single_pole_is_found_where_it_is():
     assert fit.section.gain == pytest.approx(3.0, rel=1e-6)
     assert fit.section.poles[0] == pytest.approx(400e6, rel=1e-4)
     assert fit.error_db < 1e-5 and fit.error_deg < 1e-4
+
+
+def test_unneeded_pole_is_held_at_one_terahertz():
+    # In the schematic at ss_cold the pole pair alone shapes the +6 and +9 dB cores, and the free
+    # single pole ran to 1e31 Hz, where the model's node no longer solved.
+    parameters, _ = fit_blocks(read_block_runs(CASES / "model_schematic_ss_cold"))
+    for channel in parameters.values():
+        for section in channel["core"].values():
+            assert all(pole <= 1e12 for pole in section.poles)
+            assert all(natural <= 1e12 for natural, _ in section.pairs)
 
 
 def test_core_shape_is_recovered():

@@ -1,0 +1,480 @@
+IQVGA datasheet
+===============
+
+IQVGA is a matched pair of baseband variable-gain drivers, I and Q, for the direct-conversion
+transmitter of a millimetre-wave backhaul chip in SKY130. It takes the transmit DACs' differential
+baseband at 1.05 V common mode and drives the up-conversion mixer from source followers. The gain
+runs from 0 to +12 dB in four 3 dB steps, set by static thermometer pins, and both channels move
+together. Its main figure is image rejection: at least 35 dBc at 100 MHz without trim, over every
+gain step, corner and mismatch sample. A six-bit shunt DAC at each channel's input, with its search
+logic, trims Q's gain against I's for each step and takes the worst part above 50 dBc.
+
+Each channel is an nfet_01v8_lvt pair with split tails and a res_high_po degeneration array across
+its sources, switched at the strings' midpoints (virtual grounds) by the gain pins. A pfet_01v8_lvt
+load with R_L across it and a five-transistor CMFB amplifier set the core output, and body-tied lvt
+followers in their own p-wells drive the mixer. One constant-gm bias on the pair's own device type
+serves both channels, so gm times the degeneration resistance, and with it every step, holds over
+process and temperature. The gain array of both channels is drawn as one common-centroid array
+(``layout/gain_array.py``, ``doc/gain_array.png``). Every other cell is a hand-written schematic.
+
+Unless stated otherwise, figures are from ``signoff run signoff/iqvga.toml`` on commit 4beadc2
+(2026-12-20) with the gain array drawn and extracted (capacitance only) and every other cell as
+its schematic. The schematic column is the same configuration with the array's layout key removed
+(``signoff run --only spec`` on a scratch copy at commit 90aaecb, whose netlists and benches are
+those of 4beadc2). Both runs hold Q's trim at mid-scale, as after reset. Figures marked *model* come
+from the Verilog-A channel model, whose parameters come from block runs of the same corner.
+
+Operating conditions
+--------------------
+
+=====================================  ==========================================================
+Supply (vdd)                            1.62 to 1.98 V, 1.8 V typical
+Temperature                             -40 to 95 C
+Process corners signed off              tt (1.8 V, 27 C), ss and ff at both temperature ends,
+                                        slow with high and fast with low resistors and capacitors
+Input common mode                       1.05 V
+Source                                  100 ohm differential (50 ohm each side)
+Load, each channel                      300 fF each side to ground and 2 kohm across
+Output swing                            0.5 Vppd (the HD3 row's level)
+Gain pins t1 to t4, trim pins           1.8 V CMOS, static during use
+=====================================  ==========================================================
+
+Ports
+-----
+
+=========================  =========  ==================================================================
+Port                       Direction  Description
+=========================  =========  ==================================================================
+vdd, vss                   supply     Supply and ground
+inp_i, inn_i               input      I baseband, 1.05 V common mode, 100 ohm differential source
+inp_q, inn_q               input      Q baseband, as I
+outp_i, outn_i             output     I to the mixer, common mode 0.41 to 0.49 V over the corners
+outp_q, outn_q             output     Q to the mixer, as I
+t1, t2, t3, t4             input      Thermometer gain pins: all low 0 dB, each further pin high +3 dB
+trim0 to trim5             input      Q's trim code from trim_sar (trim5 is the MSB), 100000 after reset
+=========================  =========  ==================================================================
+
+A code that is not a thermometer code (t1 and t3 high, say) switches in the segments that its pins
+name, so both channels still move together. No pin powers the IP down. The trim pins move only Q's
+shunt; I's DAC is held at mid-scale inside the IP so that both inputs carry the same load.
+
+trim_sar, the search logic, is delivered as RTL with a routed sky130_fd_sc_hd view from the kit's
+stock flow. It sits in the transmitter's digital domain:
+
+=========================  =========  ==================================================================
+Port                       Direction  Description
+=========================  =========  ==================================================================
+clk, rst_n                 input      50 MHz calibration clock, asynchronous active-low reset
+cal_start                  input      Starts a search for the step selected by t1 to t4; one clock high
+q_high                     input      Loopback decision: 1 while Q's output amplitude exceeds I's
+t1, t2, t3, t4             input      Gain pins, which also select the stored code (number of pins high)
+cal_done                   output     High once a search has ended, until the next start
+trim[5:0]                  output     Q's trim code of the selected step; during a search, the trial code
+=========================  =========  ==================================================================
+
+A search takes six decisions, each SETTLE clocks (8, 160 ns at 50 MHz) after its trial code
+appears, so one gain step calibrates in 48 clocks (0.96 us). A start during a search restarts it,
+and the step's stored code changes only when a search completes.
+
+Characteristics
+---------------
+
+Each row holds at every corner unless its corners are named. Min and max are over the five
+corners (and the samples, where a row has them), typ is tt without mismatch. Worst is the limiting
+value and where it fell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 9 9 9 16 16
+
+   * - Row
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Worst, extracted array
+     - Worst, schematic
+   * - Image rejection at 100 MHz, before trim, 30 samples (irr)
+     - >= 35 dBc
+     - 35.94
+     - 58.19
+     - 87.33
+     - 35.94 (ss_hot, sample 24)
+     - SCHEM_IRR
+   * - Image rejection without mismatch (irr_systematic, project row)
+     - >= 49 dBc
+     - 57.50
+     - 58.19
+     - 62.35
+     - 57.50 (ss_cold)
+     - SCHEM_IRRSYS
+   * - Image rejection of the drawn array alone, tt, 30 samples (array_irr)
+     - >= 35 dBc
+     - 42.15
+     - 
+     - 87.33
+     - 42.15 (tt, sample 24)
+     - not run
+   * - -3 dB bandwidth at +12 dB
+     - >= 300 MHz
+     - 464.2
+     - 530.4
+     - 629.8
+     - 464.2 (ss_cold)
+     - SCHEM_BW
+   * - Each 3 dB step at 100 MHz
+     - 2.5 to 3.5 dB
+     - 2.519
+     - 2.758 to 2.916
+     - 3.221
+     - 2.519 (ss_hot, first step)
+     - SCHEM_STEP
+   * - Gain at 100 MHz, reported
+     - none
+     - -0.598
+     - -0.303 to 11.19
+     - 11.75
+     - -0.598 to 11.75
+     - SCHEM_GAIN
+   * - HD3 at 0.5 Vppd, 20 MHz
+     - <= -40 dBc
+     - -68.06
+     - -61.32 to -55.35
+     - -45.74
+     - -45.74 (ss_hot, 0 dB)
+     - SCHEM_HD3
+   * - Gain change, load 200 to 400 fF a side
+     - <= 0.2 dB
+     - 0.0053
+     - 0.0070
+     - 0.0081
+     - 0.0081 (ss_cold)
+     - SCHEM_LOADG
+   * - Phase change, load 200 to 400 fF a side
+     - <= 2 deg
+     - 0.481
+     - 0.589
+     - 0.709
+     - 0.709 (ss_hot)
+     - SCHEM_LOADP
+   * - Power, tt
+     - <= 18 mW
+     - 
+     - 14.75
+     - 
+     - 14.75
+     - SCHEM_POWER
+   * - Whole circuit from power-up, image rejection, tt (function_typical)
+     - >= 35 dBc
+     - 
+     - 71.49
+     - 
+     - 71.49
+     - SCHEM_FTYP
+   * - Whole circuit from power-up, image rejection (function)
+     - >= 35 dBc
+     - 70.75
+     - 71.49
+     - 76.12
+     - 70.75 (ss_cold)
+     - SCHEM_FUNC
+   * - Whole circuit, 5 samples a corner (function_mismatch, project row)
+     - >= 35 dBc
+     - 41.41
+     - 
+     - 85.09
+     - 41.41 (ss_hot, sample 5)
+     - SCHEM_FMM
+   * - Whole circuit, each step at 20 MHz (function_step, project row)
+     - 2.5 to 3.5 dB
+     - 2.897
+     - 2.945 to 3.649
+     - 3.687
+     - 3.687 (ff_cold, first step), missed
+     - SCHEM_FSTEP
+   * - Output common mode
+     - 0.3 to 0.7 V
+     - 0.413
+     - 0.452
+     - 0.493
+     - 0.413 (ss_hot)
+     - SCHEM_VOCM
+   * - CMFB phase margin
+     - >= 60 deg
+     - 76.45
+     - 78.97
+     - 82.52
+     - 76.45 (ff_cold)
+     - SCHEM_PM
+   * - Bias settling after 1 us and 1 ms ramps
+     - <= 10 us
+     - 0
+     - 0
+     - 0.201
+     - 0.201 (ss_cold)
+     - SCHEM_START
+   * - Image rejection after trim, tt, 30 samples (trim_irr, project row)
+     - >= 50 dBc
+     - 53.74
+     - 
+     - 69.04
+     - 53.74 (tt, sample 27)
+     - SCHEM_TRIM
+   * - Image rejection after trim, other corners, 5 samples each (trim_irr_corners, project row)
+     - >= 50 dBc
+     - 51.29
+     - 
+     - 72.26
+     - 51.29 (ss_hot, sample 5)
+     - SCHEM_TRIMC
+   * - *Model* against the transistors, gain at 100 MHz (model_agreement)
+     - <= 0.25 dB
+     - 0.0036
+     - 0.0046
+     - 0.0067
+     - 0.0067 (ss_hot)
+     - SCHEM_MODEL
+   * - *Model* image rejection 1 to 200 MHz, tt, 30 samples (irr_wideband, stretch)
+     - >= 40 dBc
+     - 41.05
+     - 53.13
+     - 58.45
+     - 41.05 (tt, sample 6, 0 dB, 200 MHz)
+     - SCHEM_WIDE
+   * - trim_sar self-checking bench, failed checks (trim_logic)
+     - 0
+     - 
+     - 0
+     - 
+     - 0 of 359 checks
+     - same RTL
+   * - trim_sar outputs unknown after reset (trim_reset)
+     - 0
+     - 
+     - 0
+     - 
+     - 0
+     - same RTL
+   * - trim_sar after the stock flow: violations, setup and hold slack at slow and fast, 5 % derate
+     - 0, >= 0 ns, >= 0 ns
+     - 
+     - 
+     - 
+     - 0, 9.885 ns, 0.232 ns
+     - same RTL
+
+The schematic holds no wiring of the array, so its first step and its bandwidth read high and its
+systematic image rejection is far better than the drawn array's. Only the extracted column is
+signed off. The two columns' mismatch samples are different draws, because the extracted netlist
+holds its devices in another order.
+
+The first step in the 20 MHz transient (function_step) misses its upper limit by up to 0.19 dB and
+stands in ``signoff/pending``. The wiring capacitance at the pair sources shunts the 0 dB code's
+degeneration above a few tens of MHz, so the 0 dB code gains 1.1 dB from 20 to 100 MHz (the gain
+plot below) while the +3 dB code gains 0.3 dB. The segments are sized for the specification's
+row at 100 MHz (gain_step, 2.52 to 3.22 dB), and on the 0.25-unit grid no count meets both. The
+three attempts are in the design notes.
+
+Gain trim
+---------
+
+Q's trim DAC is six binary-weighted res_high_po strings across Q's inputs, each split at a
+pfet_01v8_lvt switch in its own n-well tied to the midpoint, so each switch sees 1.05 V of VSG with
+no body effect at every corner. I carries the same cell held at 100000. The shunt attenuates the
+channel by 1/(1 + 100 ohm x G), so the LSB is 0.1 % of gain and the span about 6 %.
+
+==========================================  =============================================================
+LSB (tt; ss_hot to ff_cold)                  9.97 uS, 0.1 % (8.51 to 11.92 uS)
+Least step between codes                     0.93 LSB (ss_cold)
+Ron/R of the switches                        4.5 to 5.2 % at tt, at most 5.6 % at any corner
+Gain loss at mid-scale, both channels        0.273 dB at tt (0.233 at ss_hot to 0.326 dB at ff_cold)
+Codes found over all samples and steps       12 to 36
+Q phase moved by the code, tt                -0.20 to +0.25 deg over codes 0 to 63
+==========================================  =============================================================
+
+The figures of the first four lines are from ``python3 sizing/trim_switch.py`` on commit df09caf,
+whose DAC is the one signed off, and the codes from the trim search bench of the sign-off run. The
+phase line is from a scratch AC sweep of all 64 codes at tt on the same DAC, which is not committed.
+The trim search bench runs the project's trim_sar in Icarus for every decision and the whole IP in
+ngspice for every trial point (35 AC points a run). The spread over the samples falls as follows.
+
+=========  =======  ============================  ============================
+Corner     Samples  Worst before / median, dBc    Worst after / median, dBc
+=========  =======  ============================  ============================
+tt         30       42.15 / 55.12                 53.74 / 59.45
+ss_cold    5        45.98 / 52.48                 53.27 / 57.00
+ss_hot     5        40.98 / 49.21                 51.29 / 56.50
+ff_cold    5        47.07 / 53.40                 56.84 / 60.02
+ff_hot     5        46.85 / 53.56                 56.32 / 58.96
+=========  =======  ============================  ============================
+
+After trim the amplitude error is under 0.01 dB and the phase error that is left sets the figure
+(0.23 deg in the worst tt sample, 0.31 deg at ss_hot). The search keeps a bit only while Q is the
+larger channel, so it ends up to one LSB high on Q, and a part that needed no trim can come out a
+few dB lower, still above 60 dBc. The codes of one part differ by up to 3 between steps, as the
+design review foresaw (T2).
+
+Channel model
+-------------
+
+``model/channel.va`` models one channel from the source voltage to the mixer load as a gain per
+code with a core section (a pole, a pole pair and two zeros) and a follower section (a pole pair
+and a zero). The model bench fits each section to block runs at the corner and sample being
+signed off, the gain core with its load and each follower alone, and then compares the model with
+the whole IP at 100 MHz. Without mismatch the model's gain at 100 MHz is within 0.0067 dB of the
+transistors at every code and corner. Its image rejection at 100 MHz reads 2 to 3 dB higher than
+the IP's (61.0 against 58.2 dBc at tt), because part of the IP's systematic error is coupling
+between the channels in the array, which a model of one channel does not carry.
+
+The model's gain of I at tt without mismatch (``python3 -m measure.model_records gain`` on the run
+folder of commit 4beadc2):
+
+======  ======  ======  =======  =======  =======  ======  ============
+Code    1 MHz   10 MHz  100 MHz  200 MHz  500 MHz  1 GHz   -3 dB (MHz)
+======  ======  ======  =======  =======  =======  ======  ============
+0 dB    -1.410  -1.397  -0.305   1.647    4.786    4.397   above 1000
++3 dB   2.280   2.283   2.604    3.325    4.843    4.107   above 1000
++6 dB   5.322   5.323   5.363    5.451    5.422    3.960   above 1000
++9 dB   8.367   8.366   8.272    8.006    6.616    3.963   733
++12 dB  11.336  11.335  11.188   10.771   8.585    4.585   530
+======  ======  ======  =======  =======  =======  ======  ============
+
+Over the 30 tt samples the model's least image rejection from 1 to 200 MHz is 41.05 dBc (sample
+6, 0 dB code), and every code's least value falls at 200 MHz (``python3 -m measure.model_records
+irr``, same folders). The irr_wideband row is a stretch row and names no corners, so signoff runs
+it at tt alone.
+
+Error budget against the runs
+-----------------------------
+
+**Image rejection.** The plan designs for sqrt(eps^2 + phi^2) = 0.020 at the worst of 30 samples
+(40 dBc), with 0.31 % of random gain error per channel (0.44 % for the I/Q difference), 0.04 deg
+of random phase per channel, and a systematic part of 0.6 % and 0.2 deg from the drawn array.
+The irr runs print Q's amplitude and phase error against I for every code and sample, and
+``python3 doc/plot_datasheet.py --tables`` splits them as follows (systematic is the nominal run,
+random the spread of the 30 samples, pooled over the codes).
+
+=========  ===============  ================  ============  =============  ==================
+Corner     Systematic eps   Systematic phi    Random eps    Random phi     Worst combined
+=========  ===============  ================  ============  =============  ==================
+plan       0.6 %            0.2 deg           0.44 %        0.06 deg       0.020 (40 dBc)
+tt         0.22 %           0.08 deg          0.42 %        0.08 deg       0.0155 (42.2 dBc)
+ss_cold    0.24 %           0.09 deg          0.55 %        0.10 deg       0.0180 (40.8 dBc)
+ss_hot     0.24 %           0.09 deg          1.03 %        0.19 deg       0.0315 (35.9 dBc)
+ff_cold    0.20 %           0.07 deg          0.29 %        0.05 deg       0.0100 (45.9 dBc)
+ff_hot     0.20 %           0.07 deg          0.38 %        0.06 deg       0.0133 (43.5 dBc)
+=========  ===============  ================  ============  =============  ==================
+
+The systematic part is a third of its budget in amplitude and under half in phase, so the drawn
+array's mirror symmetry holds. The random amplitude error matches the plan at tt and exceeds it
+by 2.3 times at ss_hot, and that is what leaves the irr row 0.9 dB of margin there. The excess is
+common to every code (from 1.08 % at 0 dB to 0.96 % at +12 dB), so it comes from a part that every
+code shares, not from the degeneration. ``sizing/size.py`` points at the load's output
+resistance: r_op is only 0.8 to 1.0 times R_L/2 against the plan's 20 times, so the gain weighs
+r_op about as heavily as R_L (0.51 against 0.47), and the load's gds must match within 0.2 % to
+stay inside the plan's 0.10 % row. The runs do not separate r_op from the followers and the tails,
+so this is the likely cause rather than a measured one. The trim removes the amplitude part
+whatever its source.
+
+**Gain plan.** The plan's three terms against ``python3 sizing/size.py`` (commit 45cf285):
+
+====================================  =====================  ===================================
+Term                                  Plan                   Design, over the corners
+====================================  =====================  ===================================
+r_op against R_L/2                    at least 20            0.79 (ss_hot) to 1.03 (ff_cold)
+\|Z_t\| against R_S0/2 at 100 MHz     at least 10            2.12 (ss_hot) to 3.19 (ff_cold)
+Rounding and spread on every step     at most 0.1 dB         first step 0.23 to 0.53 dB high
+====================================  =====================  ===================================
+
+None of the three is met, and the runs show what that costs. The steps at 100 MHz spread from
+2.52 to 3.22 dB (limit 2.5 to 3.5), the first step is the outlier at every corner, and at 20 MHz
+the first step reads 0.4 to 0.6 dB higher again (function_step). r_op sets much of the absolute
+gain (-0.60 to +11.75 dB over the corners against the plan's 0 to +12 dB) and, as above, of the
+random error at ss_hot. The follower gain A_f is 0.884 to 0.914 (plan 0.9) and the mid-scale trim
+costs a further 0.27 dB in both channels.
+
+**Poles.** The plan puts the core output pole at 900 MHz or more at tt, the follower pole at
+3.5 GHz or more, and the bandwidth at +12 dB at 700 MHz (tt) and 450 MHz (ss_hot). The model's
+fits at tt put the core's dominant pole near 545 MHz at +12 dB, set by R_L with the array's output
+wiring (86 to 88 fF a node) and the load's drain, and the follower's real pole near 2.3 GHz.
+The bandwidth at +12 dB is 530 MHz at tt, 476 MHz at ss_hot and 464 MHz at ss_cold, so the
+row (300 MHz) holds with 164 MHz to spare, while the plan's own targets are missed. The phase the
+load can move goes with the follower's output resistance, and the load row reads 0.48 to 0.71 deg
+against the plan's 1.1 deg estimate and the 2 deg limit.
+
+Integration
+-----------
+
+The following figures come from the datasheet bench (``signoff sim signoff/iqvga.toml datasheet
+--corner C --samples 0`` at each corner on commit 2dfee44, with the array extracted and Q's trim
+at mid-scale). No row judges them, so ``signoff run`` does not run the bench.
+
+**Input impedance.** Each channel's input is the trim DAC's shunt in parallel with the pair's gates
+and the wiring. Between inp and inn:
+
+=========  =====================  ==================
+Corner     Conductance, 1 MHz     Capacitance
+=========  =====================  ==================
+tt         318 uS (3.14 kohm)     289 fF
+ss_cold    288 uS (3.47 kohm)     297 fF
+ss_hot     271 uS (3.69 kohm)     285 fF
+ff_cold    381 uS (2.63 kohm)     296 fF
+ff_hot     356 uS (2.81 kohm)     281 fF
+=========  =====================  ==================
+
+**Output noise.** Differential output noise density of I at tt, from ``.noise`` with the 50 ohm
+sources included. The IP has no clock, so this is its noise. The share of the res_high_po
+resistors is counted from the device contributions, and the bench fails if it is zero.
+
+======  =================  =================  ==========================
+Code    1 MHz (nV/rtHz)    20 MHz (nV/rtHz)   res_high_po, 1 / 20 MHz
+======  =================  =================  ==========================
+0 dB    50.9               31.9               1.4 % / 3.6 %
++3 dB   49.3               31.1               2.1 % / 5.1 %
++6 dB   47.5               30.2               2.8 % / 7.0 %
++9 dB   44.9               29.0               4.0 % / 9.6 %
++12 dB  41.7               27.6               5.6 % / 12.8 %
+======  =================  =================  ==========================
+
+The MOS devices make the rest. By instance, the gain array (pairs, tails and switches with the
+degeneration) gives 74 to 84 % of the noise power, I's load and CMFB amplifier 14 to 24 %, the
+follower about 1 %, and the bias and the trim DAC under 0.1 %, as the bias's noise is common to
+both sides. Flicker noise lifts the 1 MHz figures. Over the corners the 20 MHz figure at 0 dB
+spans 27.4 (ss_cold) to 34.4 nV/rtHz (ff_hot).
+
+**Supply current**, both channels and the bias, from the operating point:
+
+=========  ==========  ==========
+Corner     Current     Power
+=========  ==========  ==========
+tt         8.20 mA     14.75 mW
+ss_cold    5.32 mA     8.62 mW
+ss_hot     7.48 mA     12.12 mW
+ff_cold    8.84 mA     17.51 mW
+ff_hot     12.49 mA    24.72 mW
+=========  ==========  ==========
+
+The bias current follows 1/(mu R) from the constant-gm bias, so the supply current moves about
+2.3 to 1 between ff_hot and ss_cold. The specification sets power at tt alone, and at ff_hot,
+1.98 V, the IP draws 24.7 mW.
+
+**Power-up.** During a 1 us supply ramp the output common mode of both channels rises to 1.14 to
+1.20 V near the end of the ramp, falls to 0 V (55 mV at ff_hot) as the CMFB loop takes hold, and is
+within 10 mV of its final value 0.97 to 1.17 us after the ramp starts (``python3
+doc/plot_datasheet.py --tables`` on the function bench's nominal runs of commit 4beadc2). The mixer
+must tolerate this excursion at power-up, or be held off for about 1.2 us.
+
+Plots
+-----
+
+The PNG files below are drawn by ``python3 doc/plot_datasheet.py`` from the run folders of commit
+4beadc2 and the model's records.
+
+- ``doc/datasheet_gain.png``: gain of I against frequency at every code, tt, extracted array. The
+  0 dB code peaks above 100 MHz where the source wiring shunts its degeneration.
+- ``doc/datasheet_irr_model.png``: the model's image rejection against frequency, worst of the
+  nominal run and the 30 tt samples at each code.
+- ``doc/datasheet_trim.png``: the worst image rejection over the steps of each tt sample, before
+  and after trim.
+- ``doc/datasheet_hd3.png``: HD3 of the worse channel at every code and corner.
+- ``doc/gain_array.png``: the drawn gain array, 191.1 by 346.4 um.
