@@ -23,7 +23,7 @@ SOURCE_DIFF = 100.0
 BITS = 6
 
 # resistor units (w, l in um); wide for the upper bits, narrow for the two lowest
-UNITS = {"wide": (2.0, 8.0), "narrow": (0.35, 23.14)}
+UNITS = {"wide": (2.0, 5.36), "narrow": (0.35, 16.25)}
 
 # per bit, LSB first: unit, units in each half, switch fingers
 STRINGS = [
@@ -34,7 +34,7 @@ STRINGS = [
     ("wide", 2, 16),
     ("wide", 1, 32),
 ]
-FINGER_W = 2.0
+FINGER_W = 2.8
 SWITCH_L = 0.35
 
 # n-well drawn 1 um past the switch's diffusion on every side (enclosure and tie)

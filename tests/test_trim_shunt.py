@@ -15,9 +15,9 @@ import kit  # noqa: E402
 
 CELLS = ("gain_array", "load_cmfb", "follower", "bias", "pin_buffer", "trim_dac")
 SHUNT = CASES / "extra_shunt_q.spice"
-# 10 kohm of res_high_po at tt against an LSB of 9.97 uS (sizing/trim_switch.py). The search
+# 10 kohm of res_high_po at tt against an LSB of 13.97 uS (sizing/trim_switch.py). The search
 # keeps a bit only while Q is above I, so each run may end up to one code low.
-EXPECTED_SHIFT = 10.0
+EXPECTED_SHIFT = 7.2
 SHIFT_TOLERANCE = 2.0
 
 

@@ -29,13 +29,13 @@ def test_gain_cost_of_mid_scale():
 
 def test_well_of_one_finger():
     area, perimeter = trim_switch.well(1)
-    assert area == pytest.approx((0.35 + 2 * 0.29 + 2) * 4)
-    assert perimeter == pytest.approx(2 * (2.93 + 4))
+    assert area == pytest.approx((0.35 + 2 * 0.29 + 2) * 4.8)
+    assert perimeter == pytest.approx(2 * (2.93 + 4.8))
 
 
 def test_switch_width_scales_with_fingers():
     widths = [trim_switch.switch_size(fingers)[0] for _, _, fingers in trim_switch.STRINGS]
-    assert widths == [2 * 2 ** bit for bit in range(6)]
+    assert widths == pytest.approx([2.8 * 2 ** bit for bit in range(6)])
 
 
 def test_netlist_matches_the_sizing():
@@ -43,10 +43,10 @@ def test_netlist_matches_the_sizing():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("w=64 l=0.35 nf=32", "w=60 l=0.35 nf=32", "switch w=60"),
-    ("xrp2 mp1 mp vss sky130_fd_pr__res_high_po w=2 l=8", "xrp2 mp1 mp vss sky130_fd_pr__res_high_po w=2 l=9", "half"),
-    ("xrn1 mn n vss sky130_fd_pr__res_high_po w=2 l=8\n", "", "no single resistor chain"),
-    ("xwell vss mp sky130_fd_pr__model__parasitic__diode_pd2nw area=91.08", "xwell vss mn sky130_fd_pr__model__parasitic__diode_pd2nw area=91.08", "well"),
+    ("w=89.6 l=0.35 nf=32", "w=84 l=0.35 nf=32", "switch w=84"),
+    ("xrp2 mp1 mp vss sky130_fd_pr__res_high_po w=2 l=5.36", "xrp2 mp1 mp vss sky130_fd_pr__res_high_po w=2 l=6", "half"),
+    ("xrn1 mn n vss sky130_fd_pr__res_high_po w=2 l=5.36\n", "", "no single resistor chain"),
+    ("xwell vss mp sky130_fd_pr__model__parasitic__diode_pd2nw area=109.3", "xwell vss mn sky130_fd_pr__model__parasitic__diode_pd2nw area=109.3", "well"),
 ])
 def test_netlist_differences_are_found(tmp_path, old, new, message):
     text = (ROOT / "netlist" / "trim_dac.spice").read_text()
