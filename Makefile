@@ -8,7 +8,7 @@ CORNER ?= tt
 SIM_CORES ?= 2
 MODEL_RUNS := build/signoff/iqvga.sim.model/spec/model
 
-.PHONY: setup sim check test layout plot model model-irr model-gain signoff sizing flow clean
+.PHONY: setup sim check test layout plot model model-irr model-gain trim-record datasheet signoff sizing flow clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -46,6 +46,22 @@ model-irr: model
 model-gain: model
 	$(SIGNOFF) sim signoff/iqvga.toml model --corner $(CORNER) --samples 0
 	$(PYTHON) -m measure.model_records gain --out build/model/gain_$(CORNER).csv $(MODEL_RUNS)/$(CORNER)
+
+# trim search over 30 samples at one corner, longer than CI affords outside tt
+trim-record: setup layout model
+	$(SIGNOFF) sim -j $(SIM_CORES) signoff/iqvga.toml trim --corner $(CORNER) --samples 30
+
+# datasheet figures: the datasheet bench at every corner, then the plots and tables from the
+# folders of a whole `signoff run signoff/iqvga.toml`, which must have run first
+DATASHEET_RUN := build/signoff/iqvga/spec
+datasheet: setup layout model
+	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+		$(SIGNOFF) sim -j 1 signoff/iqvga.toml datasheet --corner $$corner --samples 0 || exit 1; \
+	done
+	$(PYTHON) -m measure.model_records irr --out build/model/irr_tt.csv $(DATASHEET_RUN)/model/tt $(DATASHEET_RUN)/model/tt_sample_*
+	$(PYTHON) -m measure.model_records gain --out build/model/gain_tt.csv $(DATASHEET_RUN)/model/tt
+	$(PYTHON) doc/plot_datasheet.py --spec $(DATASHEET_RUN)
+	$(PYTHON) doc/plot_datasheet.py --spec $(DATASHEET_RUN) --tables
 
 signoff: setup layout model
 	@echo "== open items (signoff/pending)"
