@@ -7,7 +7,8 @@ baseband at 1.05 V common mode and drives the up-conversion mixer from source fo
 runs from 0 to +12 dB in four 3 dB steps, set by static thermometer pins, and both channels move
 together. Its main figure is image rejection: at least 35 dBc at 100 MHz without trim, over every
 gain step, corner and mismatch sample. A six-bit shunt DAC at each channel's input, with its search
-logic, trims Q's gain against I's for each step and takes the worst part above 50 dBc.
+logic, trims Q's gain against I's for each step, and takes the worst of 30 parts at tt from 42 to
+53 dBc.
 
 Each channel is an nfet_01v8_lvt pair with split tails and a res_high_po degeneration array across
 its sources, switched at the strings' midpoints (virtual grounds) by the gain pins. A pfet_01v8_lvt
@@ -17,11 +18,11 @@ serves both channels, so gm times the degeneration resistance, and with it every
 process and temperature. The gain array of both channels is drawn as one common-centroid array
 (``layout/gain_array.py``, ``doc/gain_array.png``). Every other cell is a hand-written schematic.
 
-Unless stated otherwise, figures are from ``signoff run signoff/iqvga.toml`` on commit 4beadc2
+Unless stated otherwise, figures are from ``signoff run signoff/iqvga.toml`` on commit 9f271c3
 (2026-12-20) with the gain array drawn and extracted (capacitance only) and every other cell as
 its schematic. The schematic column is the same configuration with the array's layout key removed
-(``signoff run --only spec`` on a scratch copy at commit 90aaecb, whose netlists and benches are
-those of 4beadc2). Both runs hold Q's trim at mid-scale, as after reset. Figures marked *model* come
+(``signoff run --only spec`` on a scratch copy of the same commit). Both runs hold Q's trim at
+mid-scale, as after reset. Figures marked *model* come
 from the Verilog-A channel model, whose parameters come from block runs of the same corner.
 
 Operating conditions
@@ -96,151 +97,151 @@ value and where it fell.
      - Worst, schematic
    * - Image rejection at 100 MHz, before trim, 30 samples (irr)
      - >= 35 dBc
-     - 35.94
+     - 35.91
      - 58.19
-     - 87.33
-     - 35.94 (ss_hot, sample 24)
-     - SCHEM_IRR
+     - 89.15
+     - 35.91 (ss_hot, sample 24)
+     - 34.32 (ss_hot, sample 5)
    * - Image rejection without mismatch (irr_systematic, project row)
      - >= 49 dBc
      - 57.50
      - 58.19
-     - 62.35
+     - 62.36
      - 57.50 (ss_cold)
-     - SCHEM_IRRSYS
+     - 125.9 (ss_cold)
    * - Image rejection of the drawn array alone, tt, 30 samples (array_irr)
      - >= 35 dBc
-     - 42.15
+     - 42.06
      - 
-     - 87.33
-     - 42.15 (tt, sample 24)
+     - 89.15
+     - 42.06 (tt, sample 24)
      - not run
    * - -3 dB bandwidth at +12 dB
      - >= 300 MHz
-     - 464.2
-     - 530.4
-     - 629.8
-     - 464.2 (ss_cold)
-     - SCHEM_BW
+     - 462.6
+     - 528.4
+     - 626.8
+     - 462.6 (ss_cold)
+     - 589.4 (ss_cold)
    * - Each 3 dB step at 100 MHz
      - 2.5 to 3.5 dB
      - 2.519
      - 2.758 to 2.916
      - 3.221
      - 2.519 (ss_hot, first step)
-     - SCHEM_STEP
+     - 3.568 (ff_cold), missed
    * - Gain at 100 MHz, reported
      - none
-     - -0.598
-     - -0.303 to 11.19
-     - 11.75
-     - -0.598 to 11.75
-     - SCHEM_GAIN
+     - -0.691
+     - -0.411 to 11.08
+     - 11.62
+     - -0.691 to 11.62
+     - -1.742 to 11.68
    * - HD3 at 0.5 Vppd, 20 MHz
      - <= -40 dBc
-     - -68.06
-     - -61.32 to -55.35
+     - -68.05
+     - -61.31 to -55.35
      - -45.74
      - -45.74 (ss_hot, 0 dB)
-     - SCHEM_HD3
+     - -45.67 (ss_hot)
    * - Gain change, load 200 to 400 fF a side
      - <= 0.2 dB
      - 0.0053
      - 0.0070
      - 0.0081
      - 0.0081 (ss_cold)
-     - SCHEM_LOADG
+     - 0.0085 (ss_cold)
    * - Phase change, load 200 to 400 fF a side
      - <= 2 deg
      - 0.481
      - 0.589
      - 0.709
      - 0.709 (ss_hot)
-     - SCHEM_LOADP
+     - 0.704 (ss_hot)
    * - Power, tt
      - <= 18 mW
      - 
      - 14.75
      - 
      - 14.75
-     - SCHEM_POWER
+     - 14.75
    * - Whole circuit from power-up, image rejection, tt (function_typical)
      - >= 35 dBc
      - 
      - 71.49
      - 
      - 71.49
-     - SCHEM_FTYP
+     - 111.1
    * - Whole circuit from power-up, image rejection (function)
      - >= 35 dBc
      - 70.75
      - 71.49
      - 76.12
      - 70.75 (ss_cold)
-     - SCHEM_FUNC
+     - 95.1 (ss_cold)
    * - Whole circuit, 5 samples a corner (function_mismatch, project row)
      - >= 35 dBc
-     - 41.41
+     - 41.39
      - 
-     - 85.09
-     - 41.41 (ss_hot, sample 5)
-     - SCHEM_FMM
+     - 86.12
+     - 41.39 (ss_hot, sample 5)
+     - 33.95 (ss_hot, sample 5), missed
    * - Whole circuit, each step at 20 MHz (function_step, project row)
      - 2.5 to 3.5 dB
      - 2.897
      - 2.945 to 3.649
      - 3.687
      - 3.687 (ff_cold, first step), missed
-     - SCHEM_FSTEP
+     - 3.703 (ff_cold), missed
    * - Output common mode
      - 0.3 to 0.7 V
      - 0.413
      - 0.452
      - 0.493
      - 0.413 (ss_hot)
-     - SCHEM_VOCM
+     - 0.413 (ss_hot)
    * - CMFB phase margin
      - >= 60 deg
      - 76.45
      - 78.97
      - 82.52
      - 76.45 (ff_cold)
-     - SCHEM_PM
+     - 79.77 (ff_cold)
    * - Bias settling after 1 us and 1 ms ramps
      - <= 10 us
      - 0
      - 0
      - 0.201
      - 0.201 (ss_cold)
-     - SCHEM_START
+     - 0.198 (ss_cold)
    * - Image rejection after trim, tt, 30 samples (trim_irr, project row)
      - >= 50 dBc
-     - 53.74
+     - 52.87
      - 
-     - 69.04
-     - 53.74 (tt, sample 27)
-     - SCHEM_TRIM
+     - 66.52
+     - 52.87 (tt, sample 27)
+     - 58.35 (tt, sample 5)
    * - Image rejection after trim, other corners, 5 samples each (trim_irr_corners, project row)
      - >= 50 dBc
-     - 51.29
+     - 52.05
      - 
-     - 72.26
-     - 51.29 (ss_hot, sample 5)
-     - SCHEM_TRIMC
+     - 66.19
+     - 52.05 (ss_hot, sample 5)
+     - 54.48 (ss_hot, sample 5)
    * - *Model* against the transistors, gain at 100 MHz (model_agreement)
      - <= 0.25 dB
      - 0.0036
      - 0.0046
-     - 0.0067
-     - 0.0067 (ss_hot)
-     - SCHEM_MODEL
+     - 0.0066
+     - 0.0066 (ss_hot)
+     - 0.0032 (ss_hot)
    * - *Model* image rejection 1 to 200 MHz, tt, 30 samples (irr_wideband, stretch)
      - >= 40 dBc
-     - 41.05
-     - 53.13
-     - 58.45
-     - 41.05 (tt, sample 6, 0 dB, 200 MHz)
-     - SCHEM_WIDE
+     - 41.08
+     - 53.14
+     - 57.98
+     - 41.08 (tt, sample 6, 0 dB, 200 MHz)
+     - 44.78 (tt, sample 2)
    * - trim_sar self-checking bench, failed checks (trim_logic)
      - 0
      - 
@@ -263,15 +264,17 @@ value and where it fell.
      - 0, 9.885 ns, 0.232 ns
      - same RTL
 
-The schematic holds no wiring of the array, so its first step and its bandwidth read high and its
+The array_irr row is from ``signoff run signoff/gain_array.toml`` on commit 0f00b4f, which ended
+SIGNOFF PASS. That row names no corners, so signoff runs its samples at tt alone. The schematic
+holds no wiring of the array, so its first step and its bandwidth read high and its
 systematic image rejection is far better than the drawn array's. Only the extracted column is
 signed off. The two columns' mismatch samples are different draws, because the extracted netlist
 holds its devices in another order.
 
 The first step in the 20 MHz transient (function_step) misses its upper limit by up to 0.19 dB and
 stands in ``signoff/pending``. The wiring capacitance at the pair sources shunts the 0 dB code's
-degeneration above a few tens of MHz, so the 0 dB code gains 1.1 dB from 20 to 100 MHz (the gain
-plot below) while the +3 dB code gains 0.3 dB. The segments are sized for the specification's
+degeneration above a few tens of MHz, so in the model's fit at tt the 0 dB code gains 1.1 dB from
+10 to 100 MHz (the gain plot below) while the +3 dB code gains 0.3 dB. The segments are sized for the specification's
 row at 100 MHz (gain_step, 2.52 to 3.22 dB), and on the 0.25-unit grid no count meets both. The
 three attempts are in the design notes.
 
@@ -284,35 +287,43 @@ no body effect at every corner. I carries the same cell held at 100000. The shun
 channel by 1/(1 + 100 ohm x G), so the LSB is 0.1 % of gain and the span about 6 %.
 
 ==========================================  =============================================================
-LSB (tt; ss_hot to ff_cold)                  9.97 uS, 0.1 % (8.51 to 11.92 uS)
+LSB (tt; ss_hot to ff_cold)                  13.97 uS, 0.14 % (11.94 to 16.66 uS)
+Span about mid-scale                         +-4.5 % at tt, +-3.8 % at ss_hot
 Least step between codes                     0.93 LSB (ss_cold)
-Ron/R of the switches                        4.5 to 5.2 % at tt, at most 5.6 % at any corner
-Gain loss at mid-scale, both channels        0.273 dB at tt (0.233 at ss_hot to 0.326 dB at ff_cold)
-Codes found over all samples and steps       12 to 36
-Q phase moved by the code, tt                -0.20 to +0.25 deg over codes 0 to 63
+Ron/R of the switches                        4.4 to 4.9 % at tt, at most 5.3 % at any corner
+Gain loss at mid-scale, both channels        0.380 dB at tt (0.326 at ss_hot to 0.452 dB at ff_cold)
+Codes found over all samples and steps       17 to 35
 ==========================================  =============================================================
 
-The figures of the first four lines are from ``python3 sizing/trim_switch.py`` on commit df09caf,
-whose DAC is the one signed off, and the codes from the trim search bench of the sign-off run. The
-phase line is from a scratch AC sweep of all 64 codes at tt on the same DAC, which is not committed.
+The figures of the first five lines are from ``python3 sizing/trim_switch.py`` on commit 9f271c3,
+and the codes from the trim search bench of the sign-off run. The code also moves Q's phase a
+little, since an off switch's gate and well hang on its string's midpoint. On the first, narrower
+DAC a scratch AC sweep of all 64 codes at tt moved it by -0.20 to +0.25 deg. The sweep was not
+repeated on the present DAC, whose switches are 1.4 times wider.
 The trim search bench runs the project's trim_sar in Icarus for every decision and the whole IP in
 ngspice for every trial point (35 AC points a run). The spread over the samples falls as follows.
 
 =========  =======  ============================  ============================
 Corner     Samples  Worst before / median, dBc    Worst after / median, dBc
 =========  =======  ============================  ============================
-tt         30       42.15 / 55.12                 53.74 / 59.45
-ss_cold    5        45.98 / 52.48                 53.27 / 57.00
-ss_hot     5        40.98 / 49.21                 51.29 / 56.50
-ff_cold    5        47.07 / 53.40                 56.84 / 60.02
-ff_hot     5        46.85 / 53.56                 56.32 / 58.96
+tt         30       42.06 / 55.39                 52.87 / 58.66
+ss_cold    5        45.96 / 52.82                 53.99 / 57.45
+ss_hot     5        40.97 / 49.42                 52.05 / 55.71
+ff_cold    5        47.03 / 54.15                 56.05 / 59.00
+ff_hot     5        46.82 / 54.24                 55.68 / 58.45
+ss_hot     30       35.91 / not printed           48.85 / not printed
 =========  =======  ============================  ============================
 
 After trim the amplitude error is under 0.01 dB and the phase error that is left sets the figure
-(0.23 deg in the worst tt sample, 0.31 deg at ss_hot). The search keeps a bit only while Q is the
-larger channel, so it ends up to one LSB high on Q, and a part that needed no trim can come out a
-few dB lower, still above 60 dBc. The codes of one part differ by up to 3 between steps, as the
-design review foresaw (T2).
+(0.25 deg in the worst tt sample). The last line is the longer record ``make trim-record
+CORNER=ss_hot`` (``signoff sim signoff/iqvga.toml trim --corner ss_hot --samples 30`` on commit
+9f271c3), outside CI. Two of its 30 samples end below the 50 dBc target, 48.85 dBc (sample 24) and
+49.38 dBc (sample 27). Their amplitude is trimmed to under 0.01 dB at codes 5 to 8, well inside
+the range, but 0.41 and 0.36 deg of phase error remain, which an amplitude trim cannot remove.
+This stands in ``signoff/pending``, and the error budget below traces it. The search keeps a bit
+only while Q is the larger channel, so it ends up to one LSB high on Q, and a part that needed
+no trim can come out a few dB lower, still near 60 dBc. The codes of one part differ by up to 2
+between steps, as the design review foresaw (T2).
 
 Channel model
 -------------
@@ -321,25 +332,25 @@ Channel model
 code with a core section (a pole, a pole pair and two zeros) and a follower section (a pole pair
 and a zero). The model bench fits each section to block runs at the corner and sample being
 signed off, the gain core with its load and each follower alone, and then compares the model with
-the whole IP at 100 MHz. Without mismatch the model's gain at 100 MHz is within 0.0067 dB of the
+the whole IP at 100 MHz. Without mismatch the model's gain at 100 MHz is within 0.0066 dB of the
 transistors at every code and corner. Its image rejection at 100 MHz reads 2 to 3 dB higher than
 the IP's (61.0 against 58.2 dBc at tt), because part of the IP's systematic error is coupling
 between the channels in the array, which a model of one channel does not carry.
 
 The model's gain of I at tt without mismatch (``python3 -m measure.model_records gain`` on the run
-folder of commit 4beadc2):
+folder, through ``make datasheet`` on commit 0f00b4f):
 
 ======  ======  ======  =======  =======  =======  ======  ============
 Code    1 MHz   10 MHz  100 MHz  200 MHz  500 MHz  1 GHz   -3 dB (MHz)
 ======  ======  ======  =======  =======  =======  ======  ============
-0 dB    -1.410  -1.397  -0.305   1.647    4.786    4.397   above 1000
-+3 dB   2.280   2.283   2.604    3.325    4.843    4.107   above 1000
-+6 dB   5.322   5.323   5.363    5.451    5.422    3.960   above 1000
-+9 dB   8.367   8.366   8.272    8.006    6.616    3.963   733
-+12 dB  11.336  11.335  11.188   10.771   8.585    4.585   530
+0 dB    -1.516  -1.503  -0.413   1.536    4.660    4.254   above 1000
++3 dB   2.173   2.176   2.497    3.215    4.717    3.965   above 1000
++6 dB   5.216   5.216   5.256    5.341    5.297    3.819   above 1000
++9 dB   8.260   8.259   8.165    7.896    6.492    3.824   728
++12 dB  11.230  11.228  11.080   10.660   8.463    4.447   528
 ======  ======  ======  =======  =======  =======  ======  ============
 
-Over the 30 tt samples the model's least image rejection from 1 to 200 MHz is 41.05 dBc (sample
+Over the 30 tt samples the model's least image rejection from 1 to 200 MHz is 41.08 dBc (sample
 6, 0 dB code), and every code's least value falls at 200 MHz (``python3 -m measure.model_records
 irr``, same folders). The irr_wideband row is a stretch row and names no corners, so signoff runs
 it at tt alone.
@@ -358,11 +369,11 @@ random the spread of the 30 samples, pooled over the codes).
 Corner     Systematic eps   Systematic phi    Random eps    Random phi     Worst combined
 =========  ===============  ================  ============  =============  ==================
 plan       0.6 %            0.2 deg           0.44 %        0.06 deg       0.020 (40 dBc)
-tt         0.22 %           0.08 deg          0.42 %        0.08 deg       0.0155 (42.2 dBc)
-ss_cold    0.24 %           0.09 deg          0.55 %        0.10 deg       0.0180 (40.8 dBc)
-ss_hot     0.24 %           0.09 deg          1.03 %        0.19 deg       0.0315 (35.9 dBc)
-ff_cold    0.20 %           0.07 deg          0.29 %        0.05 deg       0.0100 (45.9 dBc)
-ff_hot     0.20 %           0.07 deg          0.38 %        0.06 deg       0.0133 (43.5 dBc)
+tt         0.22 %           0.08 deg          0.41 %        0.08 deg       0.0157 (42.1 dBc)
+ss_cold    0.24 %           0.09 deg          0.55 %        0.10 deg       0.0182 (40.8 dBc)
+ss_hot     0.24 %           0.09 deg          1.03 %        0.19 deg       0.0316 (36.0 dBc)
+ff_cold    0.20 %           0.07 deg          0.29 %        0.05 deg       0.0102 (45.8 dBc)
+ff_hot     0.20 %           0.07 deg          0.38 %        0.06 deg       0.0135 (43.4 dBc)
 =========  ===============  ================  ============  =============  ==================
 
 The systematic part is a third of its budget in amplitude and under half in phase, so the drawn
@@ -373,8 +384,10 @@ code shares, not from the degeneration. ``sizing/size.py`` points at the load's 
 resistance: r_op is only 0.8 to 1.0 times R_L/2 against the plan's 20 times, so the gain weighs
 r_op about as heavily as R_L (0.51 against 0.47), and the load's gds must match within 0.2 % to
 stay inside the plan's 0.10 % row. The runs do not separate r_op from the followers and the tails,
-so this is the likely cause rather than a measured one. The trim removes the amplitude part
-whatever its source.
+so this is the likely cause rather than a measured one. The random phase error at ss_hot
+(0.19 deg, three times the plan) grows with it, as a spread in the core output's resistance moves
+its pole too. The trim removes the amplitude part whatever its source, but not the phase, and
+that is what leaves two of 30 ss_hot samples below 50 dBc after trim (see Gain trim).
 
 **Gain plan.** The plan's three terms against ``python3 sizing/size.py`` (commit 45cf285):
 
@@ -389,16 +402,16 @@ Rounding and spread on every step     at most 0.1 dB         first step 0.23 to 
 None of the three is met, and the runs show what that costs. The steps at 100 MHz spread from
 2.52 to 3.22 dB (limit 2.5 to 3.5), the first step is the outlier at every corner, and at 20 MHz
 the first step reads 0.4 to 0.6 dB higher again (function_step). r_op sets much of the absolute
-gain (-0.60 to +11.75 dB over the corners against the plan's 0 to +12 dB) and, as above, of the
+gain (-0.69 to +11.62 dB over the corners against the plan's 0 to +12 dB) and, as above, of the
 random error at ss_hot. The follower gain A_f is 0.884 to 0.914 (plan 0.9) and the mid-scale trim
-costs a further 0.27 dB in both channels.
+costs a further 0.38 dB in both channels.
 
 **Poles.** The plan puts the core output pole at 900 MHz or more at tt, the follower pole at
 3.5 GHz or more, and the bandwidth at +12 dB at 700 MHz (tt) and 450 MHz (ss_hot). The model's
 fits at tt put the core's dominant pole near 545 MHz at +12 dB, set by R_L with the array's output
 wiring (86 to 88 fF a node) and the load's drain, and the follower's real pole near 2.3 GHz.
-The bandwidth at +12 dB is 530 MHz at tt, 476 MHz at ss_hot and 464 MHz at ss_cold, so the
-row (300 MHz) holds with 164 MHz to spare, while the plan's own targets are missed. The phase the
+The bandwidth at +12 dB is 528 MHz at tt, 474 MHz at ss_hot and 463 MHz at ss_cold, so the
+row (300 MHz) holds with 163 MHz to spare, while the plan's own targets are missed. The phase the
 load can move goes with the follower's output resistance, and the load row reads 0.48 to 0.71 deg
 against the plan's 1.1 deg estimate and the 2 deg limit.
 
@@ -406,8 +419,9 @@ Integration
 -----------
 
 The following figures come from the datasheet bench (``signoff sim signoff/iqvga.toml datasheet
---corner C --samples 0`` at each corner on commit 2dfee44, with the array extracted and Q's trim
-at mid-scale). No row judges them, so ``signoff run`` does not run the bench.
+--corner C --samples 0`` at each corner through ``make datasheet`` on commit 0f00b4f, with the
+array extracted and Q's trim at mid-scale). No row judges them, so ``signoff run`` does not run
+the bench.
 
 **Input impedance.** Each channel's input is the trim DAC's shunt in parallel with the pair's gates
 and the wiring. Between inp and inn:
@@ -415,11 +429,11 @@ and the wiring. Between inp and inn:
 =========  =====================  ==================
 Corner     Conductance, 1 MHz     Capacitance
 =========  =====================  ==================
-tt         318 uS (3.14 kohm)     289 fF
-ss_cold    288 uS (3.47 kohm)     297 fF
-ss_hot     271 uS (3.69 kohm)     285 fF
-ff_cold    381 uS (2.63 kohm)     296 fF
-ff_hot     356 uS (2.81 kohm)     281 fF
+tt         446 uS (2.24 kohm)     312 fF
+ss_cold    404 uS (2.48 kohm)     322 fF
+ss_hot     381 uS (2.63 kohm)     307 fF
+ff_cold    532 uS (1.88 kohm)     324 fF
+ff_hot     499 uS (2.00 kohm)     304 fF
 =========  =====================  ==================
 
 **Output noise.** Differential output noise density of I at tt, from ``.noise`` with the 50 ohm
@@ -461,14 +475,14 @@ The bias current follows 1/(mu R) from the constant-gm bias, so the supply curre
 **Power-up.** During a 1 us supply ramp the output common mode of both channels rises to 1.14 to
 1.20 V near the end of the ramp, falls to 0 V (55 mV at ff_hot) as the CMFB loop takes hold, and is
 within 10 mV of its final value 0.97 to 1.17 us after the ramp starts (``python3
-doc/plot_datasheet.py --tables`` on the function bench's nominal runs of commit 4beadc2). The mixer
+doc/plot_datasheet.py --tables`` on the function bench's nominal runs of commit 9f271c3). The mixer
 must tolerate this excursion at power-up, or be held off for about 1.2 us.
 
 Plots
 -----
 
-The PNG files below are drawn by ``python3 doc/plot_datasheet.py`` from the run folders of commit
-4beadc2 and the model's records.
+The PNG files below are drawn by ``python3 doc/plot_datasheet.py`` (``make datasheet``) from the
+run folders of commit 9f271c3 and the model's records.
 
 - ``doc/datasheet_gain.png``: gain of I against frequency at every code, tt, extracted array. The
   0 dB code peaks above 100 MHz where the source wiring shunts its degeneration.

@@ -110,11 +110,10 @@ and from ``pytest``, as named in each row.
      - Each trim switch is a pfet_01v8_lvt in its own n-well tied to the midpoint, on with its
        gate at 0 V (VSG = 1.05 V with no body effect).
      - ``sizing/trim_switch.py`` at the midpoint's bias (1.05 V, gate at 0 V, well on the
-       midpoint): Ron/R is 4.5 to 5.2 % at tt, 4.7 to 5.5 % at ss_cold and at most 5.6 %
-       (ss_hot) over the five corners, and the least step between codes is 0.93 LSB
-       (ss_cold). The trim search at ss_cold (``signoff sim signoff/iqvga.toml trim --corner
-       ss_cold --samples 5``, commit df09caf) takes the worst of 5 samples from 46.0 to
-       53.3 dBc.
+       midpoint), commit 9f271c3: Ron/R is 4.4 to 4.9 % at tt, 4.6 to 5.3 % at ss_cold and at
+       most 5.3 % over the five corners, and the least step between codes is 0.93 LSB
+       (ss_cold). The trim search at ss_cold in ``signoff run signoff/iqvga.toml`` (commit
+       9f271c3, 5 samples) takes the worst sample from 46.0 to 54.0 dBc.
    * - T2
      - Each gain step has its own degeneration units, so one trim code for every step leaves
        about 47 to 50 dBc at the worst sample.
@@ -122,9 +121,11 @@ and from ``pytest``, as named in each row.
      - trim_sar keeps one code per gain step, selected by the gain pins, and each step is
        calibrated on its own.
      - The trim search bench prints the image rejection of every step at its own code. At tt
-       over 30 samples (``signoff sim signoff/iqvga.toml trim --corner tt``, commit df09caf)
-       the worst is 53.7 dBc after trim against 42.2 dBc before, and the codes of one part
-       differ by up to 3 between steps (sample 27: 20, 22, 22, 22, 23).
+       over 30 samples (``signoff run signoff/iqvga.toml``, commit 9f271c3) the worst is
+       52.9 dBc after trim against 42.1 dBc before, and the codes of one part differ by up to
+       2 between steps (sample 27: 23, 24, 24, 24, 25, and no sample more than 2). Over 30 samples at ss_hot (``make
+       trim-record CORNER=ss_hot``) two samples stay at 48.9 and 49.4 dBc, limited by phase
+       error, and stand in ``signoff/pending``.
    * - T3
      - The extraction is capacitance only, so strap resistance never reaches a row. At +12 dB,
        1.4 ohm of I-Q difference in one degeneration half spends the whole 0.05 dB systematic
@@ -155,14 +156,15 @@ and from ``pytest``, as named in each row.
        and the irr samples (3 per corner) by 0.13 dB at most. The bandwidth at +12 dB fell
        from 499 to 480 MHz at tt and from 402 to 391 MHz at ss_hot, because it now includes
        the 50 ohm sources against the input capacitance. ``tests/test_trim_shunt.py`` puts
-       10 kohm (about 10 LSBs) across Q's inputs and runs the trim search at tt with no
-       mismatch: Q's code at 0 dB falls from 31 to 22.
+       10 kohm (7.2 LSBs of the present DAC) across Q's inputs and runs the trim search at tt
+       with no mismatch: Q's code at 0 dB falls from 31 to 24 (commit 9f271c3).
    * - T5
      - A trim search that sweeps all 64 codes at each of five steps is 320 AC points a run, 2.7
        to 4 CPU-hours over 150 runs.
      - low
      - The trim search bench applies the logic's decisions in turn, about six trial points a
        step and 35 a run, in one ngspice process per run.
-     - The trim search bench takes 35 AC points and about 42 CPU-seconds a run (30 runs at tt
-       took 21 CPU-minutes), so its 50 runs (30 at tt, 5 at each other corner) add about 35
-       CPU-minutes to CI.
+     - The trim search bench takes 35 AC points and about 51 CPU-seconds a run in the whole
+       sign-off run of commit 9f271c3, so its 50 runs (30 at tt, 5 at each other corner) add
+       about 42 CPU-minutes to CI. The whole sign-off run used 245 CPU-minutes, of which the
+       function bench's 30 transients took 137.

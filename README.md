@@ -4,7 +4,8 @@ IQVGA is a matched pair of baseband variable-gain drivers, I and Q, that sits be
 transmit DACs and the up-conversion mixer of a millimetre-wave backhaul transmitter in SKY130.
 Its main figure is image rejection: at least 35 dBc at every gain step, over corners and
 mismatch, without trim. Gain runs from 0 to +12 dB in 3 dB steps, set by four static
-thermometer pins.
+thermometer pins. A six-bit shunt DAC at each channel's input, set by the search logic trim_sar
+from the transmitter's loopback, trims Q's gain against I's at each step.
 
 Each channel is an nfet_01v8_lvt differential pair with split tails and a res_high_po
 degeneration array across its sources. The array has five segments (S0 always on, S1 to S4
@@ -14,9 +15,12 @@ in every string, so the steps hold whatever Ron does. Every gain-setting resisto
 one 2 kohm res_high_po unit. The load is a pfet_01v8_lvt pair with R_L across it, whose centre tap feeds a
 five-transistor CMFB amplifier. Body-tied lvt source followers in their own p-wells drive the
 mixer. One constant-gm bias on the pair's own device type serves both channels, and the output
-common-mode reference is vdd/4 plus the VGS of a replica follower.
+common-mode reference is vdd/4 plus the VGS of a replica follower. Each input carries a
+trim_dac, six binary-weighted res_high_po strings across the pins with pfet_01v8_lvt switches at
+their midpoints. I's is held at mid-scale and Q's takes trim[5:0].
 
 ```
+ trim[5:0] (from trim_sar) --> trim_dac (Q); trim_dac (I) held at 100000, each across its channel's inputs
  t1..t4 --> pin_buffer --> g1..g4 (both channels)
                               |
  inp_i/inn_i --> +------- gain_array -------+ dp_i/dn_i, cm_i --> load_cmfb (I) --> follower (I) --> outp_i/outn_i
@@ -27,60 +31,73 @@ common-mode reference is vdd/4 plus the VGS of a replica follower.
 
 ## Results
 
-Each row below was run twice on 2026-12-20 with signoff 1.6c, at the five corners of the locked
-limits: once with every cell as its schematic, and once with the gain array drawn
-(`layout/gain_array.py`) and extracted by Magic (capacitance only), the other cells as
-schematics. The extracted column is `signoff run signoff/iqvga.toml` on commit 75452d9, condensed
-from its `build/signoff/iqvga/spec/table.md`. The schematic column is the same run on the same
-netlists with the array's layout key taken out of a scratch copy of the configuration. The
-circuit is now sized for the extracted array, so a few schematic figures sit outside their
-limits, and only the extracted column is judged. The mismatch samples of the two columns are
-not the same draws, because the extracted netlist holds its devices in another order.
+The datasheet (`doc/datasheet.rst`) gives every row with its minimum, typical and maximum over
+the corners, the schematic and the extracted array side by side, the error budget against the
+runs, and what an integrator needs beyond the rows (input impedance, output noise, supply
+current, the outputs at power-up). The table below is the worst of each row from `signoff run
+signoff/iqvga.toml` on commit 9f271c3 (2026-12-20), with the gain array drawn and extracted
+(capacitance only), every other cell as its schematic, and Q's trim at mid-scale. *Model* marks a
+figure of the Verilog-A channel model.
 
-| Row | Limit | Schematic, worst | Extracted array, worst | Status |
+| Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Image rejection at 100 MHz, every step, 30 samples | at least 35 dBc | 34.35 (ss_hot, sample 5) | 35.97 (ss_hot, sample 24) | met, 1.0 dB margin |
-| Image rejection with no mismatch (irr_systematic, project row) | at least 49 dBc | 144.2 (ss_cold) | 57.48 (ss_cold) | met |
-| -3 dB bandwidth at +12 dB | at least 300 MHz | 604.9 (ss_cold) | 474.0 (ss_cold) | met |
-| Each 3 dB step at 100 MHz | 2.5 to 3.5 dB | 2.854 to 3.568 | 2.519 (ss_hot) to 3.221 (ff_cold) | met |
-| Absolute gain at 100 MHz, reported | none | -1.41 to 12.14 dB | -0.36 to 12.08 dB | reported |
-| HD3 at 0.5 Vppd, 20 MHz | at most -40 dBc | -45.67 (ss_hot) | -45.74 (ss_hot) | met |
-| Gain change, load 200 to 400 fF | at most 0.2 dB | 0.0085 (ss_cold) | 0.0081 (ss_cold) | met |
-| Phase change, load 200 to 400 fF | at most 2 deg | 0.704 (ss_hot) | 0.709 (ss_hot) | met |
-| Power at tt | at most 18 mW | 14.75 | 14.75 | met |
-| Whole circuit, image rejection, tt (function_typical) | at least 35 dBc | 212 (no mismatch) | 71.49 | met |
-| Whole circuit, image rejection (function) | at least 35 dBc | 167.5 (ss_hot) | 70.75 (ss_cold) | met |
-| Whole circuit, 5 samples a corner (function_mismatch, project row) | at least 35 dBc | 33.96 (ss_hot, sample 5) | 41.44 (ss_hot, sample 5) | met |
-| Whole circuit, steps at 20 MHz (function_step, project row) | 2.5 to 3.5 dB | 3.703 (ff_cold) | 3.687 (ff_cold) | missed, pending |
-| Output common mode | 0.3 to 0.7 V | 0.413 to 0.494 | 0.413 to 0.493 | met |
-| CMFB phase margin | at least 60 deg | 79.77 (ff_cold) | 76.45 (ff_cold) | met |
-| Bias settling after 1 us and 1 ms ramps | at most 10 us | 0.198 (ss_cold) | 0.193 (ss_cold) | met |
-| Verilog-A model against the transistors, gain at 100 MHz | at most 0.25 dB | | 0.0065 (ss_hot) | met, see below |
-| Image rejection 1 to 200 MHz by the model (stretch), 30 samples | at least 40 dBc | | 43.41 (tt, sample 29) | met at tt, see below |
-| Trim logic, reset, flow violations and slack | see the limits | | | not built |
+| Image rejection at 100 MHz, every step, 30 samples | at least 35 dBc | 35.91 dBc | ss_hot, sample 24 | met, 0.9 dB margin |
+| Image rejection without mismatch (irr_systematic, project row) | at least 49 dBc | 57.50 dBc | ss_cold | met |
+| -3 dB bandwidth at +12 dB | at least 300 MHz | 462.6 MHz | ss_cold | met |
+| Each 3 dB step at 100 MHz | 2.5 to 3.5 dB | 2.519 to 3.221 dB | ss_hot, ff_cold | met, 0.02 dB margin |
+| Gain at 100 MHz, reported | none | -0.69 to 11.62 dB | ss_hot, ff_cold | reported |
+| HD3 at 0.5 Vppd, 20 MHz | at most -40 dBc | -45.74 dBc | ss_hot | met |
+| Gain change, load 200 to 400 fF | at most 0.2 dB | 0.0081 dB | ss_cold | met |
+| Phase change, load 200 to 400 fF | at most 2 deg | 0.709 deg | ss_hot | met |
+| Power | at most 18 mW at tt | 14.75 mW | tt | met |
+| Whole circuit from power-up, image rejection, tt | at least 35 dBc | 71.49 dBc | tt | met |
+| Whole circuit from power-up, image rejection | at least 35 dBc | 70.75 dBc | ss_cold | met |
+| Whole circuit, 5 samples a corner (function_mismatch, project row) | at least 35 dBc | 41.39 dBc | ss_hot, sample 5 | met |
+| Whole circuit, steps at 20 MHz (function_step, project row) | 2.5 to 3.5 dB | 3.687 dB | ff_cold | missed, pending |
+| Output common mode | 0.3 to 0.7 V | 0.413 to 0.493 V | ss_hot, ff_cold | met |
+| CMFB phase margin | at least 60 deg | 76.45 deg | ff_cold | met |
+| Bias settling after 1 us and 1 ms ramps | at most 10 us | 0.201 us | ss_cold | met |
+| *Model* against the transistors, gain at 100 MHz | at most 0.25 dB | 0.0066 dB | ss_hot | met |
+| *Model* image rejection 1 to 200 MHz, tt, 30 samples (stretch) | at least 40 dBc | 41.08 dBc | tt, sample 6 | met |
+| Image rejection after trim, tt, 30 samples (trim_irr, project row) | at least 50 dBc | 52.87 dBc | tt, sample 27 | met |
+| Image rejection after trim, 5 samples at each other corner (trim_irr_corners, project row) | at least 50 dBc | 52.05 dBc | ss_hot, sample 5 | met |
+| trim_sar bench, failed checks | 0 | 0 of 359 | | met |
+| trim_sar outputs unknown after reset | 0 | 0 | | met |
+| trim_sar flow: violations, setup and hold slack (slow and fast, 5 % derate) | 0, at least 0, at least 0 | 0, 9.885 ns, 0.232 ns | | met |
 
-`signoff run signoff/gain_array.toml` judges the drawn array alone: zero DRC errors in Magic and
-in the kit's KLayout deck, an LVS match (414 devices, 17 ports), and the locked array_irr row,
-42.22 dBc at worst over 30 samples at tt. signoff runs a sampled row that names no corners at
-the typical corner alone, and the irr row above runs the same deck with the same extracted
-array at every corner. Its last line was SIGNOFF PASS on commit 75452d9. The planted layout fault
-(an R_L string of I tied to Q's centre tap) fails its LVS.
+The last line of that run was SIGNOFF OPEN, with function_step the one item that failed, and all
+three planted faults caught. `signoff run signoff/gain_array.toml` judges the drawn array alone
+(zero DRC errors in Magic and KLayout, an LVS match, and the locked array_irr row, 42.06 dBc at worst over 30 samples at tt, on commit 0f00b4f)
+and ends SIGNOFF PASS. The open items are in `signoff/pending`, which CI prints: the first step
+at 20 MHz (three attempts in `doc/design_notes.rst`), and a record outside CI in which two of 30
+samples at ss_hot stay below the trimmed target of 50 dBc (48.85 and 49.38 dBc), limited by a
+phase error that an amplitude trim cannot remove.
 
-The drawn array is 191.1 by 346.4 um (0.066 mm2, Magic's area 66,178 um2), with 2,559 fF of
-wiring capacitance in all. Each core output (dp, dn) carries 86 to 88 fF, each pair source
-(sp, sn) 330 to 342 fF and each centre tap 60 fF. The I/Q difference of each of these is under 1 fF
-at the outputs and 4.4 fF at the sources. The layout script prints the I-Q difference of the
-source straps' drawn resistance, 0.0000 ohm, since Q's wiring is the mirror image of I's. The
-plot of the array is `doc/gain_array.png`.
+The gain array is drawn by `layout/gain_array.py` (191.1 by 346.4 um, `doc/gain_array.png`). Q's
+wiring is the mirror image of I's, and the script prints an I-Q difference of 0.0000 ohm for the
+source straps.
 
-The whole-circuit rows with no mismatch come from the function bench's nominal run. The open
-items are in `signoff/pending`, which CI prints, and the design notes (`doc/design_notes.rst`)
-give the record of each failure met, with the first step at 20 MHz among them.
+## Gain trim
 
-The two model rows were not part of that run. They come from `signoff sim` of the model bench
-on commit 6c92306, with the array extracted: model_agreement at all five corners without
-mismatch (0.0042 at ff_cold to 0.0065 dB at ss_hot), and irr_wideband over the 30 samples at
-tt alone. The other four corners' samples of irr_wideband have not been run yet.
+`netlist/trim_dac.spice` is six binary-weighted res_high_po shunt strings with an LSB of 14 uS at
+tt (0.14 % of gain against the 100 ohm source), each with a pfet_01v8_lvt switch at its midpoint
+in its own n-well, so the switch sees 1.05 V of VSG at every corner. `make sizing` prints Ron/R
+of every bit at every corner (4.4 to 5.3 %). Mid-scale costs 0.38 dB of gain in both channels at
+tt.
+
+`rtl/trim_sar.sv` keeps one code for each gain step, selected by the number of gain pins high,
+and runs a six-step successive-approximation search from 100000 on `cal_start`, sampling
+`q_high` after a settling count of 8 clocks at each bit. Its benches are Icarus testbenches:
+`bench/trim_logic_tb.sv` checks it around a model of the I/Q pair (359 checks), and
+`bench/trim_reset_tb.sv` counts outputs left unknown after reset. `flow/run_flow.py` (`make
+flow`) takes it through the stock OpenROAD flow on sky130_fd_sc_hd with the slow and fast
+corners and prints its violations and slack.
+
+The trim search bench (`measure/trim_search.py`) keeps one ngspice process on the whole IP for
+each corner and sample. For each step it asks trim_sar for the next trial code by replaying the
+decisions so far in Icarus (`bench/trim_replay.sv`), sets Q's trim pins, runs one AC point at
+100 MHz, and decides q_high from the gains referred to the sources. That is 35 AC points a run.
+`make trim-record CORNER=...` runs it over 30 samples at any corner.
 
 ## Channel model
 
@@ -117,7 +134,7 @@ load is already in the parameters.
 The model bench (`measure/model_bench.py`, a command bench) runs once for each corner and
 sample. One ngspice process runs the block decks (`bench/model_blocks.spice`) and the whole IP
 through the rig, walking the five codes with `alter` on the pin sources. The gain core block is
-both channels of the array with their loads, bias and pin buffers, driven as in the rig and
+both channels of the array with their loads, bias, pin buffers and trim DACs at mid-scale, driven as in the rig and
 loaded by the followers with the mixer load. Its gain is referred to the source voltage. The
 follower block is each channel's follower alone, driven through 1 kohm from vcmref and loaded
 by the mixer load, and its gain is taken from its own gate. Each block's AC response from
@@ -134,46 +151,22 @@ only for the comparison at 100 MHz. The bench prints:
 | fit_error_db, fit_error_deg | Worst misfit of any block fit from 1 MHz to 1 GHz |
 | cpu_s | CPU time of the run, ngspice included |
 
-A run took 12 to 17 CPU seconds without mismatch, and 14 to 28 in the tt samples, two at a time on a
-shared machine. Without mismatch, the model's image rejection at 100 MHz reads
-about 3 dB higher than the whole IP's (60.0 against 57.5 dBc at ss_cold). The IP's systematic
-I/Q error comes partly from coupling between the channels, which a model of one channel cannot
-carry. In the samples, the block runs draw their own mismatch, apart from the whole IP's, so
-the model's gain differs from the IP's by up to 0.27 dB at tt. In the worst sample (24) the core
-block's gain sat 0.15 to 0.21 dB above the IP's core at every code, while the followers agreed
-within 0.02 dB, and the two bias cells' vcmref differed by 41 mV (vbn by 5 mV). A shift common to
-every code is what a moved load operating point would give, and it is common to I and Q, which
-share each bias, so the model's I/Q ratio keeps its meaning. model_agreement is judged without
-mismatch.
+The block runs draw their own mismatch, apart from the whole IP's, so in the samples the
+model's gain can differ from the IP's by a few tenths of a dB, common to I and Q. The
+model_agreement row is judged without mismatch, and the samples serve the model's own image
+rejection.
 
-Two make targets, not run in CI, give longer records from the model at one corner
-(`CORNER=tt` by default):
+## Planted faults
 
-```
-make model-irr    # bench with its 30 samples, then image rejection from 1 to 200 MHz at 100 points a decade: build/model/irr_CORNER.csv
-make model-gain   # bench without mismatch, then gain and phase from 1 MHz to 1 GHz at 100 points a decade: build/model/gain_CORNER.csv
-```
+Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must
+make its row fail.
 
-At tt on commit 6c92306, `make model-irr` printed a least image rejection of 43.41 dBc (code 0,
-sample 29), and for every code the least value fell at 200 MHz:
-
-| Code | Least dBc | Sample |
+| Fault | Slip | Caught by |
 |---|---|---|
-| 0 | 43.41 | 29 |
-| 1 | 45.06 | 25 |
-| 2 | 44.88 | 25 |
-| 3 | 44.54 | 29 |
-| 4 | 45.52 | 29 |
-
-`make model-gain` printed the model's gain of channel I without mismatch at tt (dB):
-
-| Code | 1 MHz | 10 MHz | 100 MHz | 200 MHz | 500 MHz | 1 GHz | -3 dB (MHz) |
-|---|---|---|---|---|---|---|---|
-| 0 | -1.138 | -1.125 | -0.025 | 1.947 | 5.160 | 4.842 | above 1000 |
-| 1 | 2.552 | 2.555 | 2.884 | 3.625 | 5.214 | 4.550 | above 1000 |
-| 2 | 5.594 | 5.595 | 5.643 | 5.750 | 5.792 | 4.401 | above 1000 |
-| 3 | 8.639 | 8.638 | 8.552 | 8.305 | 6.984 | 4.400 | 758 |
-| 4 | 11.608 | 11.607 | 11.467 | 11.068 | 8.952 | 5.015 | 542 |
+| no_startup_injector | The bias's start-up injector commented out | startup (20 us at ss_cold) |
+| cross_channel_load_unit | One R_L string of I drawn to Q's centre tap (layout) | LVS of gain_array |
+| load_bias_pins_swapped | Q's load gets vbo and vcmref swapped in the top level | model_agreement (21.7 dB at tt, against 0.0046 dB) |
+| lsb_lost | trim_sar stores its code before the last decision | trim_logic (57 failed checks) |
 
 ## Getting started
 
@@ -186,7 +179,9 @@ make check    # pytest, then signoff run on every configuration in signoff/
 ```
 
 `make model` compiles the channel model, and `make model-irr` and `make model-gain` write its
-long records (see above). `make sizing` rebuilds the gm/ID tables and prints the sizing (`sizing/size.py`), the resistor
+long records. `make datasheet`, after a whole `signoff run signoff/iqvga.toml`, runs the datasheet
+bench at every corner and redraws the datasheet's plots and tables. `make flow` runs trim_sar
+through the OpenROAD flow alone. `make sizing` rebuilds the gm/ID tables and prints the sizing (`sizing/size.py`), the resistor
 unit check, the follower's AC run and the trim DAC's Ron/R per bit (`sizing/trim_switch.py`). `make layout` draws the gain array into
 `build/gds/gain_array.gds` and prints the I-Q difference of its source straps, and `make plot`
 redraws `doc/gain_array.png` from it.
@@ -212,4 +207,4 @@ that everything that failed is on the pending list in `signoff/pending`.
 | `layout/` | The gdstk script of the gain array and the script of its plot |
 | `signoff/` | The sign-off configurations (the whole IP, and the drawn array), the locked limits and the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | The design review table, the design notes and the plot of the drawn array |
+| `doc/` | The datasheet with its plots and their script, the design review table, the design notes and the plot of the drawn array |
