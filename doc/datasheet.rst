@@ -57,20 +57,21 @@ trim0 to trim5             input      Q's trim code from trim_sar (trim5 is the 
 
 A code that is not a thermometer code (t1 and t3 high, say) switches in the segments that its pins
 name, so both channels still move together. No pin powers the IP down. The trim pins move only Q's
-shunt; I's DAC is held at mid-scale inside the IP so that both inputs carry the same load.
+shunt. I's DAC is held at mid-scale inside the IP, so that both inputs carry the same load.
 
-trim_sar, the search logic, is delivered as RTL with a routed sky130_fd_sc_hd view from the kit's
-stock flow. It sits in the transmitter's digital domain:
+trim_sar, the search logic, is delivered as RTL, which the kit's stock flow places and routes on
+sky130_fd_sc_hd (``make flow``). In the sign-off run it came to 345 cells and 3433 um2 of design
+area. It sits in the transmitter's digital domain:
 
 =========================  =========  ==================================================================
 Port                       Direction  Description
 =========================  =========  ==================================================================
 clk, rst_n                 input      50 MHz calibration clock, asynchronous active-low reset
-cal_start                  input      Starts a search for the step selected by t1 to t4; one clock high
+cal_start                  input      Starts a search for the step selected by t1 to t4, one clock high
 q_high                     input      Loopback decision: 1 while Q's output amplitude exceeds I's
 t1, t2, t3, t4             input      Gain pins, which also select the stored code (number of pins high)
 cal_done                   output     High once a search has ended, until the next start
-trim[5:0]                  output     Q's trim code of the selected step; during a search, the trial code
+trim[5:0]                  output     Q's trim code of the selected step, or the trial code during a search
 =========================  =========  ==================================================================
 
 A search takes six decisions, each SETTLE clocks (8, 160 ns at 50 MHz) after its trial code
@@ -300,6 +301,7 @@ and the codes from the trim search bench of the sign-off run. The code also move
 little, since an off switch's gate and well hang on its string's midpoint. On the first, narrower
 DAC a scratch AC sweep of all 64 codes at tt moved it by -0.20 to +0.25 deg. The sweep was not
 repeated on the present DAC, whose switches are 1.4 times wider.
+
 The trim search bench runs the project's trim_sar in Icarus for every decision and the whole IP in
 ngspice for every trial point (35 AC points a run). The spread over the samples falls as follows.
 
@@ -311,7 +313,7 @@ ss_cold    5        45.96 / 52.82                 53.99 / 57.45
 ss_hot     5        40.97 / 49.42                 52.05 / 55.71
 ff_cold    5        47.03 / 54.15                 56.05 / 59.00
 ff_hot     5        46.82 / 54.24                 55.68 / 58.45
-ss_hot     30       35.91 / not printed           48.85 / not printed
+ss_hot     30       35.91 / 49.92                 48.85 / 58.86
 =========  =======  ============================  ============================
 
 After trim the amplitude error is under 0.01 dB and the phase error that is left sets the figure
@@ -322,8 +324,9 @@ CORNER=ss_hot`` (``signoff sim signoff/iqvga.toml trim --corner ss_hot --samples
 the range, but 0.41 and 0.36 deg of phase error remain, which an amplitude trim cannot remove.
 This stands in ``signoff/pending``, and the error budget below traces it. The search keeps a bit
 only while Q is the larger channel, so it ends up to one LSB high on Q, and a part that needed
-no trim can come out a few dB lower, still near 60 dBc. The codes of one part differ by up to 2
-between steps, as the design review foresaw (T2).
+no trim can come out a few dB lower. Eight of the 50 samples of the sign-off run did, from 62.7 to
+70.2 dBc before trim to 58.7 to 61.3 dBc after. The codes of one part differ by up to 2 between
+steps, as the design review foresaw (T2).
 
 Channel model
 -------------
