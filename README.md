@@ -159,30 +159,33 @@ rejection.
 ## Planted faults
 
 Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must
-make its row fail.
+make its row fail. The figures are from the faults check of `.ci/run` on commit 1f92828.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| no_startup_injector | The bias's start-up injector commented out | startup (20 us at ss_cold) |
+| no_startup_injector | The bias's start-up injector commented out | startup (20 us at ss_cold and ff_cold) |
 | cross_channel_load_unit | One R_L string of I drawn to Q's centre tap (layout) | LVS of gain_array |
-| load_bias_pins_swapped | Q's load gets vbo and vcmref swapped in the top level | model_agreement (21.7 dB at tt, against 0.0046 dB) |
+| load_bias_pins_swapped | Q's load gets vbo and vcmref swapped in the top level | model_agreement (19.2 to 23.9 dB over the corners, against 0.0036 to 0.0066 dB) |
 | lsb_lost | trim_sar stores its code before the last decision | trim_logic (57 failed checks) |
 
 ## Getting started
 
-On a fresh machine of the project's kind (ngspice, OpenVAF, the SKY130 kit under `$PDK_ROOT` and
-`signoff` installed), each of these commands does its own set-up:
+On a fresh machine of the project's kind (ngspice, OpenVAF, Icarus Verilog, Yosys and OpenROAD
+with the OpenROAD flow scripts under `$FLOW_HOME`, Magic, netgen, KLayout, the SKY130 kit under
+`$PDK_ROOT` and `signoff` installed), each of these commands does its own set-up:
 
 ```
 make sim      # the function bench at tt without mismatch: gain, image rejection and output common mode per code
-make check    # pytest, then signoff run on every configuration in signoff/
+make check    # the model and pytest, the drawn array, then signoff run on every configuration in signoff/
 ```
 
 `make model` compiles the channel model, and `make model-irr` and `make model-gain` write its
 long records. `make datasheet`, after a whole `signoff run signoff/iqvga.toml`, runs the datasheet
 bench at every corner and redraws the datasheet's plots and tables. `make flow` runs trim_sar
-through the OpenROAD flow alone. `make sizing` rebuilds the gm/ID tables and prints the sizing (`sizing/size.py`), the resistor
-unit check, the follower's AC run and the trim DAC's Ron/R per bit (`sizing/trim_switch.py`). `make layout` draws the gain array into
+through the OpenROAD flow alone, and `make trim-record CORNER=ss_hot` runs the trim search over
+30 samples at one corner. `make sizing` rebuilds the gm/ID tables and prints the sizing
+(`sizing/size.py`), the resistor unit check, the follower's AC run and the trim DAC's Ron/R per
+bit (`sizing/trim_switch.py`). `make layout` draws the gain array into
 `build/gds/gain_array.gds` and prints the I-Q difference of its source straps, and `make plot`
 redraws `doc/gain_array.png` from it.
 
