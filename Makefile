@@ -8,7 +8,7 @@ CORNER ?= tt
 SIM_CORES ?= 2
 MODEL_RUNS := build/signoff/iqvga.sim.model/spec/model
 
-.PHONY: setup sim check test layout plot model model-irr model-gain trim-record datasheet signoff sizing flow clean
+.PHONY: setup sim check test layout plot model model-irr model-gain trim-record datasheet crossed signoff sizing flow clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -62,6 +62,12 @@ datasheet: setup layout model
 	$(PYTHON) -m measure.model_records gain --out build/model/gain_tt.csv $(DATASHEET_RUN)/model/tt
 	$(PYTHON) doc/plot_datasheet.py --spec $(DATASHEET_RUN)
 	$(PYTHON) doc/plot_datasheet.py --spec $(DATASHEET_RUN) --tables
+
+# each block's short benches once at the crossed corners of signoff/crossed/, outside CI
+CROSSED := ss_cold_hv,ff_hot_lv,ss_cold_rlow,ss_hot_rlow,ff_cold_rhigh,ff_hot_lv_rhigh
+crossed: setup layout model
+	$(SIGNOFF) sim -j $(SIM_CORES) signoff/crossed/iqvga_crossed.toml irr ac hd3 load cmfb startup model trim \
+		--corner $(CROSSED) --samples 0
 
 signoff: setup layout model
 	@echo "== open items (signoff/pending)"

@@ -568,3 +568,18 @@ random amplitude error, as both come from the spread of the core output's resist
 and we expect the load's output resistance (only 0.8 times R_L/2 at ss_hot) to be the largest
 part of it. A longer load that raises r_op would cut both, at the cost of bandwidth. The 30-sample
 ss_hot run is ``make trim-record CORNER=ss_hot``, outside CI, and its result is in the datasheet.
+
+Crossed corners: HD3 at ss_hot with low resistors
+-------------------------------------------------
+
+``make crossed`` runs the short benches (irr, ac, hd3, load, cmfb, startup, model and trim, no
+mismatch) once at six crossed corners outside CI: ss at -40 C and 1.98 V, ff at 95 C and
+1.62 V with low and with high passives, ss at -40 C and at 95 C with low passives, and ff at
+-40 C and 1.98 V with high passives (``signoff/crossed/iqvga_crossed.toml``, 2026-12-20). Every
+row holds there but one. At ss, 95 C, 1.62 V with low resistors HD3 at the 0 dB code reads
+-39.08 dBc against the limit of -40 dBc, with only 46 mV of tail VDS - VDSAT at the signal's
+trough. The constant-gm bias raises every current as the resistors fall, the pair sources sit
+lower, and the slow hot tails run out of headroom at the 0 dB swing. The next worst crossing is
+ff at 95 C and 1.62 V with low passives (-44.78 dBc). It is not mended and stands in
+``signoff/pending``. A wider tail (lower VDSAT) or a bias that tracks the resistors less would
+restore the margin.
