@@ -28,7 +28,7 @@ xsui pg sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.
 * output diodes
 * same size as the CMFB tail devices, so the tails and sinks mirror by width
 xmp3 vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9
-xmn3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xmn3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=18.75 l=0.75 nf=2 ad=2.719 as=5.438 pd=19.33 ps=38.66
 xmp4 vbf pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9
 xmn4 vbf vbf vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
 xmp5 vbo pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9

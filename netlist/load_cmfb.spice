@@ -1,22 +1,21 @@
 * load_cmfb: PMOS load pair and common-mode feedback of one channel
-.subckt load_cmfb dp dn cm vcmref vbo vdd vss
+.subckt load_cmfb dp dn cm vcmref vbo g1 vdd vss
 
 * local PMOS bias, 50 uA from vbo
 xmbn vbp vbo vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=0.75 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
 
-* fixed load, 0.6 mA each side (12x vbp diode)
-* L=0.35 at about a third of the L=0.5 width: less drain capacitance and r_op at the core
-* output, for the bandwidth at +12 dB with the array's wiring there
-xmlp dp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=66 l=0.35 nf=12 ad=11.16 as=11.16 pd=81.06 ps=81.06
-xmln dn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=66 l=0.35 nf=12 ad=11.16 as=11.16 pd=81.06 ps=81.06
+* fixed load, 0.7 mA each side (14x vbp diode)
+* L=0.75 gives r_op of at least 4 R_L/2 at every corner; W holds VDSAT under the crest's VSD
+xmlp dp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=175 l=0.75 nf=14 ad=25.38 as=29.0 pd=178.5 ps=204.0
+xmln dn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=175 l=0.75 nf=14 ad=25.38 as=29.0 pd=178.5 ps=204.0
 
-* controlled load, 0.4 mA each side (16x OTA mirror)
+* controlled load, 0.3 mA each side
 * Only part of the load sits in the loop, which keeps the loop gain low enough to compensate. The
 * fixed part runs high where the load's VSD exceeds its diode's (ff, 1.98 V), so the
 * controlled part keeps room to give way.
-xmcp dp ctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=8 ad=7.975 as=7.975 pd=57.9 ps=57.9
-xmcn dn ctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=8 ad=7.975 as=7.975 pd=57.9 ps=57.9
+xmcp dp ctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=0.75 nf=6 ad=10.88 as=14.5 pd=76.74 ps=102.3
+xmcn dn ctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=0.75 nf=6 ad=10.88 as=14.5 pd=76.74 ps=102.3
 
 * five-transistor OTA, cm on the diode side
 xmot tail vbo vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
@@ -26,5 +25,17 @@ xmo3 mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48
 xmo4 ctl mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 
 * loop compensation at the OTA output
-xcc ctl vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* The long load raises the loop gain while the core output's common-mode pole falls, so the
+* capacitor is 6.3 pF and one array unit in series adds a zero near the crossover.
+xrz ctl zc vss sky130_fd_pr__res_high_po w=4 l=5
+xcc zc vdd sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+
+* code-switched pole at the core output, in at the 0 dB code only
+* With T0 near 7 the pair sources' capacitance lifts the 0 dB code above 200 MHz; this pole
+* takes it back. The switch is on while g1 is low.
+xcpp dp pp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcpn dn pn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* Ron about 0.15 kohm, small against the capacitor's 6 kohm at 200 MHz
+xspp pp g1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xspn pn g1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 .ends load_cmfb
