@@ -20,9 +20,11 @@ DEVICES = [
     ("nfet_01v8_lvt", 0.5),
     ("pfet_01v8_lvt", 0.35),
     ("pfet_01v8_lvt", 0.5),
+    ("pfet_01v8_lvt", 0.75),
     ("pfet_01v8_lvt", 1.0),
     ("nfet_01v8", 0.15),
     ("nfet_01v8", 0.5),
+    ("nfet_01v8", 0.75),
     ("nfet_01v8", 1.0),
 ]
 

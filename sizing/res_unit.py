@@ -10,8 +10,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
 
-UNIT_W = 2.0
-UNIT_L = 11.1
+UNIT_W = 4.0
+UNIT_L = 5.0
 TOLERANCE = 0.01
 
 # sky130_fd_pr__res_high_po in models_resistors.spice

@@ -1,3 +1,4 @@
+import cmath
 import csv
 import json
 import math
@@ -274,16 +275,66 @@ def test_non_finite_table(table_dir):
 
 # gain plan
 
-def plan_terms(**overrides):
+STRINGS = """* test cells
+.subckt leg1 a b vss
+xr1 a b vss sky130_fd_pr__res_high_po w=4 l=5
+.ends leg1
+.subckt leg2 a b vss
+xr1 a m vss sky130_fd_pr__res_high_po w=4 l=5
+xr2 m b vss sky130_fd_pr__res_high_po
++ w=4 l=5
+.ends leg2
+.subckt string1 a b g vss
+xa a ma vss leg1
+xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=12
+xb mb b vss leg1
+.ends string1
+.subckt string2 a b g vss
+xa a ma vss leg2
+xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=6
+xb mb b vss leg2
+.ends string2
+.subckt crossed a b g vss
+xa a ma vss leg1
+xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=12
+xb mb b vss leg2
+.ends crossed
+"""
+
+
+def strings_of(units):
+    switch = size.Mos("nfet_01v8", 2.0, 0.15, 1, 12 // units)
+    return [size.String(units, switch, f"xs.x{index}") for index in range(1)]
+
+
+def plan_design(segments=((4, 4, 4, 4, 4), (3, 3), (2, 3, 4), (1, 2, 2), (1, 1, 1, 1, 3, 3))):
+    mos = size.Mos("nfet_01v8", 1.0, 0.15, 1)
+    built = [[size.String(units, size.Mos("nfet_01v8", 2.0, 0.15, 1, 12 // units), f"xs{index}.x{number}")
+              for number, units in enumerate(segment, 1)] for index, segment in enumerate(segments)]
+    return size.Design(built, [4, 4, 4], mos, mos, mos, mos, mos, mos)
+
+
+def plan_terms(design, **overrides):
     """Terms of one corner with round numbers near the design's tt values."""
+    paths = [string.path for segment in design.segments for string in segment]
     values = dict(
-        corner="tt", vdd=1.8, unit=2000.0, tail_current=1e-3, follower_current=0.8e-3, vcmref=1.09,
-        source=0.36, pair_vds=0.73, gm=13e-3, n=1.15, pair_ro=5.4e3, tail_vdsat=0.12, tail_ro=7e3,
-        tail_cap=335e-15, wiring_cap=0.0, z_tail=1 / (1 / 7e3 + 2j * math.pi * 1e8 * 335e-15), load_vsd=0.71,
-        load_ro=2.5e3, follower_gain=0.9, switch_ohm_um=900.0,
+        corner="tt", unit=500.0, current=1e-3, source=0.38, vcmref=1.1, gm=16e-3, n=1.14, pair_ro=5e3,
+        tail_ro=6.5e3, tail_vdsat=0.12, load_ro=5e3, load_vsd=0.7, load_vdsat=0.3, follower_gain=0.9,
+        switch_ron={path: 0.05 * 2 * 500 * string.units for path, string in
+                    zip(paths, [s for segment in design.segments for s in segment])},
+        tail_cap=230e-15, source_junction=130e-15, wiring_source=150e-15,
+        switch_cap={path: 10e-15 for path in paths}, poly_unit=3e-15, output_cap=350e-15, pole_cap=130e-15,
     )
     values.update(overrides)
     return size.Terms(**values)
+
+
+def ideal(design):
+    paths = [string.path for segment in design.segments for string in segment]
+    return plan_terms(design, tail_ro=1e15, load_ro=1e15, pair_ro=1e15, follower_gain=1.0,
+                      switch_ron=dict.fromkeys(paths, 0.0), tail_cap=0.0, source_junction=0.0,
+                      wiring_source=0.0, switch_cap=dict.fromkeys(paths, 0.0), poly_unit=0.0,
+                      output_cap=0.0, pole_cap=0.0)
 
 
 def test_parallel():
@@ -295,120 +346,119 @@ def test_parallel():
     assert abs(combined) < 1e3
 
 
-@pytest.mark.parametrize("value, rounded", [
-    (2.278, 2.25), (2.374, 2.25), (2.375, 2.5), (0.125, 0.25), (0.124, 0.0), (5.875, 6.0), (6.0, 6.0),
-])
-def test_round_to_grid(value, rounded):
-    assert size.round_to_grid(value) == pytest.approx(rounded)
-
-
-def test_grid_segments_round_the_running_total():
-    halves = size.grid_segments([2.278, 3.523, 5.463, 8.657, 14.409])
-    assert halves == pytest.approx([2.25, 1.25, 2.0, 3.25, 5.75])
-
-    # rounding each segment on its own would give 1.0 three times and lose a quarter
-    halves = size.grid_segments([1.12, 2.24, 3.36])
-    assert halves == pytest.approx([1.0, 1.25, 1.0])
-    assert sum(halves) == pytest.approx(3.25)
-
-
-def test_grid_segments_empty_segment():
-    with pytest.raises(ValueError, match="nothing"):
-        size.grid_segments([1.0, 1.05, 2.0])
-
-
-@pytest.mark.parametrize("conductance, lone, legs, dlegs", [
-    (2.25, False, 4, 1), (1.25, False, 2, 1), (2.0, False, 4, 0), (3.25, False, 6, 1), (6.0, False, 12, 0),
-    (0.25, False, 0, 1), (1.5, False, 2, 2), (1.75, False, 2, 3), (1.5, True, 3, 0), (5.75, True, 11, 1),
-])
-def test_legs_and_dlegs(conductance, lone, legs, dlegs):
-    assert size.legs_and_dlegs(conductance, lone) == (legs, dlegs)
-    assert legs / 2 + dlegs / 4 == pytest.approx(conductance)
-    if not lone:
-        assert legs % 2 == 0
-
-
-@pytest.mark.parametrize("conductance", [0.0, 0.3, -0.25])
-def test_legs_and_dlegs_off_grid(conductance):
-    with pytest.raises(ValueError):
-        size.legs_and_dlegs(conductance)
-
-
-def test_conductance_sigma():
-    assert size.conductance_sigma([4], 0.01) == pytest.approx(0.005)
-    assert size.conductance_sigma([4, 4, 4, 4], 0.01) == pytest.approx(0.0025)
-    assert size.conductance_sigma([2, 2, 2, 2, 4], 0.01) == pytest.approx(0.01 * math.sqrt(0.515625) / 2.25)
-
-
-def test_conductance_sigma_against_samples():
-    branches = [2, 2, 2, 2, 4]
-    unit_sigma = 0.01
-    generator = np.random.default_rng(7)
-    conductance = np.zeros(200_000)
-    for units in branches:
-        draws = 1 + unit_sigma * generator.standard_normal((conductance.size, units))
-        conductance += 1 / draws.sum(axis=1)
-    measured = conductance.std() / conductance.mean()
-    assert measured == pytest.approx(size.conductance_sigma(branches, unit_sigma), rel=0.02)
-
-
-def test_irr_known_points():
-    assert size.irr_db(0.02, 0.0) == pytest.approx(10 * math.log10(4.0804 / 0.0004))
-    assert size.irr_db(0.0, 0.036) == pytest.approx(20 * math.log10(1 / math.tan(0.018)))
-    assert size.irr_db(0.0, -0.036) == pytest.approx(size.irr_db(0.0, 0.036))
-    assert 34.8 < size.irr_db(0.036, 0.0) < 35.1
-    assert size.irr_db(0.02, 0.01) < size.irr_db(0.02, 0.0)
-
-
 def test_steps_db():
     assert size.steps_db([1.0, math.sqrt(2), 2.0]) == pytest.approx([3.0103, 3.0103], abs=1e-4)
     assert size.steps_db([-1.0, 2.0j]) == pytest.approx([6.0206], abs=1e-4)
+    assert size.steps_db([2.0, 1.0]) == pytest.approx([-6.0206], abs=1e-4)
 
 
-def test_gain_reduces_to_first_order():
-    terms = plan_terms(z_tail=1e15, load_ro=1e15, pair_ro=1e15, follower_gain=1.0, switch_ohm_um=0.0)
-    z_half = size.half_degeneration(terms, [2.25], [14.4])
-    assert z_half == pytest.approx(2000 / 2.25)
-    expected = 2 * 2000 / (2 / 13e-3 + 2 * 1.15 * 2000 / 2.25)
-    assert abs(size.gain(terms, z_half, 1.0)) == pytest.approx(expected, rel=1e-9)
+def test_plan_gain_reduces_to_first_order():
+    design = plan_design()
+    terms = ideal(design)
+    half = 500 / design.conductance(0)
+    assert size.half_degeneration(terms, design.active(0)) == pytest.approx(half)
+    expected = 500 * design.load_half / (1 / 16e-3 + 1.14 * half)
+    assert abs(size.plan_gain(terms, design, 0, 10e6)) == pytest.approx(expected, rel=1e-9)
+    assert size.loop_gain(terms, design, 0) == pytest.approx(1.14 * 16e-3 * half)
 
 
-def test_gain_terms_move_it_the_right_way():
-    ideal = plan_terms(z_tail=1e15, load_ro=1e15, pair_ro=1e15)
-    z_half = size.half_degeneration(ideal, [2.25], [14.4])
-    reference = abs(size.gain(ideal, z_half, 1.0))
-    assert abs(size.gain(plan_terms(z_tail=1e15, pair_ro=1e15), z_half, 1.0)) < reference
-    assert abs(size.gain(plan_terms(load_ro=1e15, pair_ro=1e15), z_half, 1.0)) > reference
-    real = plan_terms()
-    assert abs(size.gain(real, z_half, 1.0)) < abs(size.gain(real, z_half, 1.0, pair=False))
+def test_plan_terms_move_the_gain_the_right_way():
+    design = plan_design()
+    reference = abs(size.plan_gain(ideal(design), design, 2, 10e6))
+    # a tail across the degeneration lowers Z_s and so raises the gain
+    for name, value, direction in (("tail_ro", 3e3, 1), ("load_ro", 3e3, -1), ("follower_gain", 0.8, -1),
+                                   ("gm", 20e-3, 1), ("n", 1.3, -1)):
+        changed = ideal(design)
+        setattr(changed, name, value)
+        moved = abs(size.plan_gain(changed, design, 2, 10e6))
+        assert (moved - reference) * direction > 0, name
 
 
-def test_switch_scaled_with_conductance_keeps_ron_ratio():
-    terms = plan_terms()
-    halves = [2.25, 1.25, 2.0]
-    together = size.half_degeneration(terms, halves, size.scaled_widths(halves))
-    single = size.half_degeneration(terms, [sum(halves)], size.scaled_widths([sum(halves)]))
-    assert together == pytest.approx(single)
-    assert size.scaled_widths([2.25, 1.25, 5.5]) == pytest.approx([21.6, 12.0, 52.8])
+def test_source_capacitance_counts_only_the_strings_that_are_off():
+    design = plan_design()
+    terms = plan_terms(design)
+    top = size.source_parts(terms, design, 4)
+    assert top["off switches"] == 0 and top["off poly"] == 0
+    bottom = size.source_parts(terms, design, 0)
+    off = [string for segment in design.segments[1:] for string in segment]
+    assert bottom["off switches"] == pytest.approx(10e-15 * len(off))
+    assert bottom["off poly"] == pytest.approx(3e-15 * sum(string.units for string in off))
+    assert bottom["tail"] == 230e-15 and bottom["wiring"] == 150e-15
 
 
-def test_solve_total_inverts_gain():
-    terms = plan_terms()
-    series = terms.unit + terms.switch_ohm_um / (4 * size.FINGER) / 2
-    target = abs(size.gain(terms, series / 3.7, 1.0))
-    assert size.solve_total(terms, target, 1.0) == pytest.approx(3.7, rel=1e-9)
+def test_source_capacitance_lifts_the_low_code_and_the_pole_takes_it_back():
+    design = plan_design()
+    terms = plan_terms(design, output_cap=1e-18, pole_cap=0.0)
+    rise = size.rise_db(size.plan_gain(terms, design, 0, 10e6), size.plan_gain(terms, design, 0, 200e6))
+    assert rise > 0.1
+    pole = plan_terms(design, output_cap=1e-18, pole_cap=300e-15)
+    lowered = size.rise_db(size.plan_gain(pole, design, 0, 10e6), size.plan_gain(pole, design, 0, 200e6))
+    assert lowered < rise - 0.1
+    top = size.rise_db(size.plan_gain(pole, design, 4, 10e6), size.plan_gain(pole, design, 4, 200e6))
+    assert abs(top) < 0.05
+
+
+def test_equal_ron_ratio_leaves_the_steps_alone():
+    design = plan_design()
+    without = ideal(design)
+    with_switches = ideal(design)
+    with_switches.switch_ron = {string.path: 0.05 * 2 * 500 * string.units
+                                for segment in design.segments for string in segment}
+    plain = size.steps_db([size.plan_gain(without, design, code, 10e6) for code in range(5)])
+    switched = size.steps_db([size.plan_gain(with_switches, design, code, 10e6) for code in range(5)])
+    # every string's resistance grows by the same 5 %, which only moves T
+    scaled = ideal(design)
+    scaled.unit = 500 * 1.05
+    assert switched == pytest.approx(size.steps_db([size.plan_gain(scaled, design, code, 10e6) for code in range(5)]))
+    assert switched != pytest.approx(plain)
+
+
+def test_solve_conductance_inverts_the_gain():
+    design = plan_design()
+    terms = plan_terms(design)
+    target = abs(size.plan_gain(terms, design, 3, 10e6))
+    assert size.solve_conductance(terms, design, 3, target) == pytest.approx(design.conductance(3), rel=1e-6)
     with pytest.raises(ValueError, match="out of reach"):
-        size.solve_total(terms, 1e3, 1.0)
+        size.solve_conductance(terms, design, 3, 1e3)
 
 
-def test_search_gives_grid_and_best():
-    results = size.search(plan_terms(), 1.0, 0.2, 0.05)
-    assert len(results) == 9
-    for result in results:
-        assert all(half * 4 == pytest.approx(round(half * 4)) for half in result.halves)
-        assert result.worst == pytest.approx(max(abs(step - 3) for step in result.steps))
-    best = size.best_of(results)
-    assert best.worst == pytest.approx(min(result.worst for result in results))
+@pytest.mark.parametrize("unity", [1e7, 3e7])
+def test_crossover_of_a_known_loop(unity):
+    # an integrator with a delay: |L| = unity/f exactly, and the delay takes f/1e8 radians
+    frequency = [10 ** (3 + index / 20) for index in range(121)]
+    loop = [unity / (1j * f) * cmath.exp(-1j * f / 1e8) for f in frequency]
+    where, margin = size.crossover(frequency, loop)
+    assert where == pytest.approx(unity, rel=1e-6)
+    assert margin == pytest.approx(90 - math.degrees(unity / 1e8), abs=0.5)
+
+
+def test_crossover_missing_fails():
+    with pytest.raises(ValueError, match="never falls"):
+        size.crossover([1.0, 2.0, 3.0], [0.5, 0.4, 0.3])
+
+
+def test_read_strings(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(STRINGS)
+    cells = size.read_cells(netlist)
+    assert cells["leg2"]["xr2"].params == {"w": "4", "l": "5"}
+    assert size.series_units(cells, "leg2") == 2
+    string = size.read_string(cells, "string2", "xs1.x1")
+    assert string.units == 2 and string.conductance == pytest.approx(0.5)
+    assert (string.switch.kind, string.switch.width, string.switch.copies) == ("nfet_01v8", 2.0, 6)
+    with pytest.raises(ValueError, match="legs differ"):
+        size.read_string(cells, "crossed", "xs1.x2")
+    with pytest.raises(ValueError, match="unit resistors"):
+        size.series_units(cells, "string1")
+
+
+def test_netlist_switches_scale_with_the_strings():
+    design = size.read_design()
+    ratios = {string.switch.width * string.switch.copies * string.units
+              for segment in design.segments for string in segment}
+    assert len(ratios) == 1
+    assert design.load_half == pytest.approx(4 / 3)
+    assert design.conductance(4) > 4 * design.conductance(0)
 
 
 @pytest.mark.parametrize("text, value", [
@@ -450,92 +500,3 @@ def test_net_capacitance_garbled(tmp_path):
         size.net_capacitance(netlist, ("xcore_i_sp",))
 
 
-def test_wiring_lowers_the_code0_gain_target():
-    bare = plan_terms()
-    wired = plan_terms(wiring_cap=500e-15, z_tail=1 / (1 / 7e3 + 2j * math.pi * 1e8 * 835e-15))
-    assert size.solve_total(wired, 1.0, 1.0) < size.solve_total(bare, 1.0, 1.0)
-
-
-def test_read_cells_and_branches(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("""* test cells
-.subckt leg a b vss
-xr1 a m vss sky130_fd_pr__res_high_po w=2 l=11.1
-xr2 m b vss sky130_fd_pr__res_high_po
-+ w=2 l=11.1
-.ends leg
-.subckt seg a b g vss
-xa1 a ma vss leg
-xa2 a ma vss leg
-xb1 mb b vss leg
-xb2 b mb vss leg
-xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 nf=4
-.ends seg
-""")
-    cells = size.read_cells(netlist)
-    assert set(cells) == {"leg", "seg"}
-    assert cells["leg"]["xr2"].params == {"w": "2", "l": "11.1"}
-    assert size.series_units(cells, "leg") == 2
-    assert size.branches_between(cells, "seg", ("a", "ma")) == [2, 2]
-    assert size.branches_between(cells, "seg", ("mb", "b")) == [2, 2]
-    switch = size.mos(cells["seg"]["xsw"])
-    assert (switch.kind, switch.width, switch.length, switch.fingers) == ("nfet_01v8", 6.4, 0.15, 4)
-    assert switch.line("x1", "d", "g", "s", "b").startswith("x1 d g s b sky130_fd_pr__nfet_01v8 w=6.4")
-    with pytest.raises(ValueError, match="unit resistors"):
-        size.series_units(cells, "seg")
-
-
-def test_netlist_segments_on_grid():
-    design = size.read_design()
-    for index, segment in enumerate(design.segments):
-        legs, dlegs = size.legs_and_dlegs(segment.conductance, index == size.LONE_SEGMENT)
-        assert sorted(segment.branches) == sorted([size.LEG_UNITS] * legs + [size.DLEG_UNITS] * dlegs)
-        assert segment.switch.width == pytest.approx(size.FINGER * 4 * segment.conductance)
-
-
-def test_segment_of_strings_sums_switches(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("""* test cells
-.subckt leg a b vss
-xr1 a m vss sky130_fd_pr__res_high_po w=2 l=11.1
-xr2 m b vss sky130_fd_pr__res_high_po w=2 l=11.1
-.ends leg
-.subckt dleg a b vss
-xr1 a m1 vss sky130_fd_pr__res_high_po w=2 l=11.1
-xr2 m1 m2 vss sky130_fd_pr__res_high_po w=2 l=11.1
-xr3 m2 m3 vss sky130_fd_pr__res_high_po w=2 l=11.1
-xr4 m3 b vss sky130_fd_pr__res_high_po w=2 l=11.1
-.ends dleg
-.subckt string a b g vss
-xa a ma vss leg
-xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=2 ad=1.392 as=0.696
-xb mb b vss leg
-.ends string
-.subckt dstring a b g vss
-xa a ma vss dleg
-xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696
-xb mb b vss dleg
-.ends dstring
-.subckt seg a b g vss
-x1 a b g vss string
-x2 a b g vss string
-xd1 a b g vss dstring
-.ends seg
-.subckt uneven a b g vss
-xa a ma vss leg
-xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=2
-xb mb b vss dleg
-.ends uneven
-.subckt lopsided a b g vss
-x1 a b g vss string
-x2 a b g vss uneven
-.ends lopsided
-""")
-    cells = size.read_cells(netlist)
-    segment = size.read_segment(cells, "seg")
-    assert segment.branches == [2, 2, 4]
-    assert segment.conductance == pytest.approx(1.25)
-    assert (segment.switch.width, segment.switch.fingers) == (12.0, 5)
-    assert float(segment.switch.params["ad"]) == pytest.approx(3.48)
-    with pytest.raises(ValueError, match="halves differ"):
-        size.read_segment(cells, "lopsided")
