@@ -60,30 +60,30 @@ xr4 m3 b vss sky130_fd_pr__res_high_po w=4 l=5
 .ends leg4
 
 * strings of k units each side of the midpoint switch
-* 12/k fingers of 2 um, so Ron/R is the same in every string (about 5 % at tt). Each finger is
+* 12/k fingers of 1.5 um, so Ron/R is the same in every string (about 6 % at tt). Each finger is
 * its own device, as the extraction gives it: the kit's nfet_01v8 at L=0.15 picks its bin from
 * the total width, and the bin of 5 to 7 um fails BSIM4's parameter check at tt and ff.
 .subckt string1 a b g vss
 xa a ma vss leg1
-xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 m=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xb mb b vss leg1
 .ends string1
 
 .subckt string2 a b g vss
 xa a ma vss leg2
-xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 m=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xb mb b vss leg2
 .ends string2
 
 .subckt string3 a b g vss
 xa a ma vss leg3
-xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xb mb b vss leg3
 .ends string3
 
 .subckt string4 a b g vss
 xa a ma vss leg4
-xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 m=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xb mb b vss leg4
 .ends string4
 
