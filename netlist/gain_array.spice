@@ -13,105 +13,114 @@ xmp dn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=260 l=0.35 nf=20 ad=41.6 as=83.2
 xmn dp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=260 l=0.35 nf=20 ad=41.6 as=83.2 pd=266.4 ps=532.8
 
 * split tails, 20x the vbn diode
-* VDSAT 0.12 V at 1 mA; L=1 for the tail impedance across the degeneration
-xmtp sp vbn vss vss sky130_fd_pr__nfet_01v8 w=500 l=1 nf=40 ad=72.5 as=76.1 pd=511.6 ps=537.2
-xmtn sn vbn vss vss sky130_fd_pr__nfet_01v8 w=500 l=1 nf=40 ad=72.5 as=76.1 pd=511.6 ps=537.2
+* L=0.75 keeps VDSAT at 0.12 V and r_o ten times R_S0/2 at ff_hot, with a quarter less drain
+* capacitance on the sources than L=1
+xmtp sp vbn vss vss sky130_fd_pr__nfet_01v8 w=375 l=0.75 nf=40 ad=54.38 as=57.09 pd=386.6 ps=405.9
+xmtn sn vbn vss vss sky130_fd_pr__nfet_01v8 w=375 l=0.75 nf=40 ad=54.38 as=57.09 pd=386.6 ps=405.9
 
-* degeneration, S0 always on, one midpoint switch for each string pair
+* degeneration, S0 always on, each segment a set of strings with their own midpoint switches
 xs0 sp sn vdd vss seg0
 xs1 sp sn g1 vss seg1
 xs2 sp sn g2 vss seg2
 xs3 sp sn g3 vss seg3
 xs4 sp sn g4 vss seg4
 
-* R_L halves, 2 kohm each, centre tap to the CMFB
-xlp1 dp cm vss dleg
-xlp2 dp cm vss dleg
-xlp3 dp cm vss dleg
-xlp4 dp cm vss dleg
-xln1 dn cm vss dleg
-xln2 dn cm vss dleg
-xln3 dn cm vss dleg
-xln4 dn cm vss dleg
+* R_L halves, 4/3 unit each, centre tap to the CMFB
+xlp1 dp cm vss leg4
+xlp2 dp cm vss leg4
+xlp3 dp cm vss leg4
+xln1 dn cm vss leg4
+xln2 dn cm vss leg4
+xln3 dn cm vss leg4
 .ends gain_core
 
-* two units in series, 4 kohm
-.subckt leg a b vss
-xr1 a m vss sky130_fd_pr__res_high_po w=2 l=11.1
-xr2 m b vss sky130_fd_pr__res_high_po w=2 l=11.1
-.ends leg
+* unit chains, 0.51 kohm a unit at tt
+* The short unit carries a quarter of the poly of the 2 x 11.1 um unit for the same conductance,
+* which keeps the strings that are off from loading the pair sources.
+.subckt leg1 a b vss
+xr1 a b vss sky130_fd_pr__res_high_po w=4 l=5
+.ends leg1
 
-* four units in series, 8 kohm
-.subckt dleg a b vss
-xr1 a m1 vss sky130_fd_pr__res_high_po w=2 l=11.1
-xr2 m1 m2 vss sky130_fd_pr__res_high_po w=2 l=11.1
-xr3 m2 m3 vss sky130_fd_pr__res_high_po w=2 l=11.1
-xr4 m3 b vss sky130_fd_pr__res_high_po w=2 l=11.1
-.ends dleg
+.subckt leg2 a b vss
+xr1 a m1 vss sky130_fd_pr__res_high_po w=4 l=5
+xr2 m1 b vss sky130_fd_pr__res_high_po w=4 l=5
+.ends leg2
 
-* one string of two units each side of its midpoint switch
-.subckt string a b g vss
-xa a ma vss leg
-* 2.4 um a finger per quarter unit of half conductance, so Ron/R is the same in every string
-xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=2 ad=1.392 as=0.696 pd=10.76 ps=5.38
-xb mb b vss leg
-.ends string
+.subckt leg3 a b vss
+xr1 a m1 vss sky130_fd_pr__res_high_po w=4 l=5
+xr2 m1 m2 vss sky130_fd_pr__res_high_po w=4 l=5
+xr3 m2 b vss sky130_fd_pr__res_high_po w=4 l=5
+.ends leg3
 
-* the same with four units each side, for the quarter steps
-.subckt dstring a b g vss
-xa a ma vss dleg
-* one 2.4 um finger for a quarter unit
-xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xb mb b vss dleg
-.ends dstring
+.subckt leg4 a b vss
+xr1 a m1 vss sky130_fd_pr__res_high_po w=4 l=5
+xr2 m1 m2 vss sky130_fd_pr__res_high_po w=4 l=5
+xr3 m2 m3 vss sky130_fd_pr__res_high_po w=4 l=5
+xr4 m3 b vss sky130_fd_pr__res_high_po w=4 l=5
+.ends leg4
 
-* 2.25 unit conductances each half
+* strings of k units each side of the midpoint switch
+* 1.5 um fingers, 12/k of them, so Ron/R is the same in every string (about 5 % at tt)
+.subckt string1 a b g vss
+xa a ma vss leg1
+xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=12 ad=2.61 as=3.045 pd=21.48 ps=25.06
+xb mb b vss leg1
+.ends string1
+
+.subckt string2 a b g vss
+xa a ma vss leg2
+xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32
+xb mb b vss leg2
+.ends string2
+
+.subckt string3 a b g vss
+xa a ma vss leg3
+xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
+xb mb b vss leg3
+.ends string3
+
+.subckt string4 a b g vss
+xa a ma vss leg4
+xsw ma g mb vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=3 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xb mb b vss leg4
+.ends string4
+
+* 1.25 unit conductances each half
+* five strings of four, so the 0 dB code's own mismatch stays near 0.14 %
 .subckt seg0 a b g vss
-x1 a b g vss string
-x2 a b g vss string
-x3 a b g vss string
-x4 a b g vss string
-xd1 a b g vss dstring
+x1 a b g vss string4
+x2 a b g vss string4
+x3 a b g vss string4
+x4 a b g vss string4
+x5 a b g vss string4
 .ends seg0
 
-* 1.5 unit conductances each half
+* 2/3 unit each half
 .subckt seg1 a b g vss
-x1 a b g vss string
-x2 a b g vss string
-xd1 a b g vss dstring
-xd2 a b g vss dstring
+x1 a b g vss string3
+x2 a b g vss string3
 .ends seg1
 
-* 2 unit conductances each half
+* 13/12 unit each half
 .subckt seg2 a b g vss
-x1 a b g vss string
-x2 a b g vss string
-x3 a b g vss string
-x4 a b g vss string
+x1 a b g vss string2
+x2 a b g vss string3
+x3 a b g vss string4
 .ends seg2
 
-* 3.25 unit conductances each half
+* 2 units each half
 .subckt seg3 a b g vss
-x1 a b g vss string
-x2 a b g vss string
-x3 a b g vss string
-x4 a b g vss string
-x5 a b g vss string
-x6 a b g vss string
-xd1 a b g vss dstring
+x1 a b g vss string1
+x2 a b g vss string2
+x3 a b g vss string2
 .ends seg3
 
-* 5.5 unit conductances each half
+* 14/3 units each half
 .subckt seg4 a b g vss
-x1 a b g vss string
-x2 a b g vss string
-x3 a b g vss string
-x4 a b g vss string
-x5 a b g vss string
-x6 a b g vss string
-x7 a b g vss string
-x8 a b g vss string
-x9 a b g vss string
-x10 a b g vss string
-x11 a b g vss string
+x1 a b g vss string1
+x2 a b g vss string1
+x3 a b g vss string1
+x4 a b g vss string1
+x5 a b g vss string3
+x6 a b g vss string3
 .ends seg4
