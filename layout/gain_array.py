@@ -81,7 +81,8 @@ VIAS = {1: (VIA1, 0.15, 0.17, 0.085), 2: (VIA2, 0.20, 0.20, 0.085), 3: (VIA3, 0.
         4: (VIA4, 0.80, 0.80, 0.32)}
 # ohm per square and ohm per cut, from the resist and contact lines of the kit's Magic tech file
 SHEET = {MET1: 0.125, MET2: 0.125, MET3: 0.047, MET4: 0.047, MET5: 0.029}
-CUT = {0: 9.3, 1: 4.5, 2: 3.41, 3: 3.41, 4: 0.38}
+CUT = {1: 4.5, 2: 3.41, 3: 3.41, 4: 0.38}
+MCON_OHM = 9.3
 
 
 def via_stack(cell, x1, y1, x2, y2, bottom, top, open_y=False):
@@ -869,7 +870,7 @@ class Array:
         self.bottom = y0
 
         self.links = {}         # net -> list of (gap, x) where a stub or bridge meets its track
-        self.straps = []        # (net, layer, x1, y1, x2, y2) for the I-Q report
+        self.stubs = []         # (net, layer, x1, y1, x2, y2) of the source stubs
         self.networks = {}      # critical net -> Network
 
     def column_x(self, column):
@@ -905,7 +906,7 @@ class Array:
                     end = self.grid.ends.get((row, column, side))
                     if end and base(end[0]) in CRITICAL:
                         network = self.network(end[0])
-                        network.edge(("head", row, column, side), ("end", row, column, side), CUT[0] / count)
+                        network.edge(("head", row, column, side), ("end", row, column, side), MCON_OHM / count)
                         network.load(("end", row, column, side), 1 / (end[1] * self.design.unit_ohm()))
         self.draw_implants()
 
@@ -927,7 +928,8 @@ class Array:
                     _, upper, lower = kind
                     # Where the upper head's track lies below the lower head's, the two stubs
                     # would overlap, so they share the column side by side.
-                    apart = on_track(upper) and on_track(lower) and self.track(gap, upper)[0] < self.track(gap, lower)[1]
+                    apart = (on_track(upper) and on_track(lower)
+                             and self.track(gap, upper)[0] < self.track(gap, lower)[1])
                     for side, net, pad in (("upper", upper, upper_pad), ("lower", lower, lower_pad)):
                         if on_track(net):
                             self.link(gap, column, net, (side,), pad, pad, side if apart else None)
@@ -956,7 +958,7 @@ class Array:
         self.links.setdefault(net, []).append((gap, centre))
         if base(net) not in CRITICAL:
             return
-        self.straps += [(net, MET1, *stub), (net, MET1, *landing)]
+        self.stubs += [(net, MET1, *stub), (net, MET1, *landing)]
         network = self.network(net)
         track = network.line((net, "track", gap), MET3, y2 - y1)
         joint = network.tap(track, centre)
@@ -1332,7 +1334,7 @@ SOURCE_STRAP = 1.4      # pair source strap, tall enough for via4
 
 def draw_group(cell, origin, rows, width, length, lvt, channel, twins, risers, centre, spines,
                spine_layer, networks=None, report=None, full_metal=(), over=(), bar=False, first_up=None,
-               spine_width=None, short_risers=False):
+               spine_width=None, short_risers=False, record=None):
     """Stack one slice per row and join each net's straps with a vertical line.
 
     Every second slice is upside down, and two rows face each other across a shared tap strip,
@@ -1407,7 +1409,7 @@ def draw_group(cell, origin, rows, width, length, lvt, channel, twins, risers, c
     top = y
 
     lines = {}
-    strap_widths = {net: channel_straps[net][0][3] - channel_straps[net][0][1] for net in channel_straps}
+    strap_widths = {net: round(channel_straps[net][0][3] - channel_straps[net][0][1], 4) for net in channel_straps}
     riser_vias = {}
     for net, xs in places.items():
         # a riser no wider than its strap, to keep the capacitance down
@@ -1434,6 +1436,9 @@ def draw_group(cell, origin, rows, width, length, lvt, channel, twins, risers, c
             for index, (_, y1, _, y2) in enumerate(channel_straps[net]):
                 ohm = via_stack(cell, x - spine_width / 2, y1, x + spine_width / 2, y2, 3, 5, open_y=True)
                 stacks[net] = stacks.get(net, 0.0) + 1 / ohm
+                if record is not None:
+                    record[0].append((net, MET3, *channel_straps[net][index]))
+                    record[1].append((net, ohm))
                 if networks is None:
                     continue
                 network = networks[net]
@@ -1489,7 +1494,7 @@ GAP_SPINE = 8.0         # spine between a pair half and the array, where it runs
 TAIL_LINK = 1.6         # met5 from the tails' drains to the lower pair half
 
 
-def pair_group(cell, origin, channel, design=None, half=0, networks=None, report=None):
+def pair_group(cell, origin, channel, design=None, half=0, networks=None, report=None, record=None):
     """Draw one half of one channel's input devices (nfet_01v8_lvt), one row of a common-centroid pair.
 
     Each device is two-finger units S G D G S on their own diffusion, with a dummy unit tied to
@@ -1524,7 +1529,7 @@ def pair_group(cell, origin, channel, design=None, half=0, networks=None, report
                       [nets["dn"], "vss", nets["inp"]], [],
                       {nets["sp"]: -SPINE_OFFSET, nets["sn"]: SPINE_OFFSET}, MET5, networks, report,
                       full_metal=(nets["sp"], nets["sn"]), over=over, first_up=half == 0,
-                      spine_width=PAIR_SPINE, short_risers=True)
+                      spine_width=PAIR_SPINE, short_risers=True, record=record)
 
 
 def tail_group(cell, origin, channel, design=None, rows=4, dummies=2, networks=None, report=None):
@@ -1665,7 +1670,8 @@ class Layout:
         # the pair under the array, the other half of the pair over it
         def pair_draw(half):
             return lambda target, origin, channel, networks: pair_group(
-                target, origin, channel, design, half, networks=networks)
+                target, origin, channel, design, half, networks=networks,
+                record=(self.straps, self.stacks) if networks is not None else None)
 
         def tails_draw(target, origin, channel, networks):
             return tail_group(target, origin, channel, design)
@@ -1691,7 +1697,6 @@ class Layout:
         array.networks = self.networks
         array.draw()
         self.array = array
-        self.straps += array.straps
         top_strip = snap(array.top + RING_GAP)
         top_y = snap(top_strip + RING + ARRAY_GAP)
         top, top_box = place_twins(cell, pair_draw(1), self.axis, (snap(centre - pair_width / 2), top_y),
@@ -1772,6 +1777,7 @@ class Layout:
         right = self.mirror(left)
         low, high = -RING_GAP, top_box[3] + RING_GAP
         self.box = (left - RING, low - RING, right + RING, high + RING)
+        self.groups = {"tail sinks": tail_box, "input pair, lower half": bottom_box, "input pair, upper half": top_box}
         draw_ring(cell, left, low, right, high)
         tap_strip(cell, left, strip, right, strip + RING)
         tap_strip(cell, left, top_strip, right, top_strip + RING)
@@ -1858,10 +1864,12 @@ def build(design=None):
 # reports
 
 def strap_report(straps, stacks, nets):
-    """Drawn resistance of each critical net's straps, I against Q: squares along the long side, plus cuts.
+    """Drawn resistance of each source net's shared straps, I against Q: squares along the long side, plus cuts.
 
-    This sums every strap of a net as if all of it were in series, a bound that serves to compare
-    the twins; the effective resistance is in effective_report.
+    The shared straps are those that the strings' currents pass on their way together: the
+    pair's straps with their via stacks, the spine, the tracks and their junctions. The sum
+    treats them as in series, a bound that serves to compare the twins. The stubs, one for
+    each string end, lie in parallel, and effective_report counts them.
     """
     totals = {}
     for net, layer, x1, y1, x2, y2 in straps:
@@ -1880,7 +1888,10 @@ def strap_report(straps, stacks, nets):
 
 
 def effective_report(networks, nets, half_ohm):
-    """Effective series resistance of each source net at +12 dB, I against Q; returns the largest and the largest difference."""
+    """Effective series resistance of each source net at +12 dB, I against Q.
+
+    Returns the largest resistance and the largest I-Q difference.
+    """
     values = {net: network.resistance() for net, network in networks.items()}
     largest = difference = 0.0
     print(f"effective series resistance at +12 dB (R_S4/2 = {half_ohm:.2f} ohm)")
