@@ -1758,7 +1758,9 @@ class Layout:
         for channel in "iq":
             net = f"cm_{channel}"
             if channel == "i":
-                x = free_place(sorted({x for _, x in array.links[net]}, key=lambda x: abs(x - centre)), taken,
+                ends = [x for _, x in array.links[net]]
+                steps = range(int(min(ends) / GRID), int(max(ends) / GRID) + 1)
+                x = free_place(sorted((step * GRID for step in steps), key=lambda x: abs(x - centre)), taken,
                                CM_RISER / 2, 0.4)
                 cm_x = x
             else:

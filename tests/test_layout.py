@@ -182,6 +182,8 @@ def test_new_counts_need_no_edit(tmp_path):
     grid = gain_array.make_grid(design)
     for channel in "iq":
         assert switch_counts(grid, channel) == Counter((design.gates[s], k) for s, k in design.strings)
+    drawn = gain_array.Layout(design)
+    assert all(network.resistance() > 0 for network in drawn.networks.values())
 
 
 def test_packing_pairs_strings_into_columns_of_eight():
