@@ -494,4 +494,5 @@ run folders of commit 9f271c3 and the model's records.
 - ``doc/datasheet_trim.png``: the worst image rejection over the steps of each tt sample, before
   and after trim.
 - ``doc/datasheet_hd3.png``: HD3 of the worse channel at every code and corner.
-- ``doc/gain_array.png``: the drawn gain array, 191.1 by 346.4 um.
+- ``doc/gain_array.png``: the drawn gain array of the second gain plan, 200.0 by 296.1 um. The
+  figures of this datasheet are from the first gain plan's array.

@@ -583,3 +583,51 @@ lower, and the slow hot tails run out of headroom at the 0 dB swing. The next wo
 ff at 95 C and 1.62 V with low passives (-44.78 dBc). It is not mended and stands in
 ``signoff/pending``. A wider tail (lower VDSAT) or a bias that tracks the resistors less would
 restore the margin.
+
+The second array: strap resistance of the first drawing
+-------------------------------------------------------
+
+The second gain plan asks that the straps of each pair source add at most 1 % of R_S4/2 in
+series with the degeneration at +12 dB, about 0.53 ohm for 0.51 kohm units. The layout script
+solves the strap network with the pair's source strips as sources and every string half as a
+load, and the first drawing of the new array, with each channel's pair in one group under the
+array and a 3.2 um met5 spine from it to the top channel, gave 1.63 ohm. The spine (0.57 ohm),
+the pair's met1 columns and met2 straps (0.5 ohm) and the tracks (0.2 ohm) made most of it. Each
+channel's pair is now split into its two rows, one under the array and one over it, drawn upside
+down with p and n exchanged, so the two halves share one centroid and feed the array from both
+ends. The sources are taken by met3 straps across the middle of each row, the spine is 8 um wide
+where it runs alone between a pair half and the array, and the source tracks that feed a quarter
+or more of their net's strings are 1.8 um tall. The script now reports 0.47 to 0.50 ohm (``make
+layout``, commit 4ddc098). One more string of one unit in S4 would lower the limit to 0.48 ohm,
+which these straps would miss.
+
+The second array: capacitance at the pair sources
+-------------------------------------------------
+
+The extraction of the first drawing put 330 to 350 fF of wiring on each pair source, as much as
+the first array, while the plan's 0.6 pF for each source leaves little beside the devices' own
+capacitance. Extractions of the groups alone put about 60 fF of it in the tail group (the drains'
+li beside the gate poly, the drain straps and riser) and about 35 fF in each pair half (the
+source strips' li and met1 beside the gates and drains). The nineteen resistor heads that meet
+each source carry about 25 fF (1.3 fF a head in the one-unit extraction), and the rest lies in
+the tracks, stubs and spine. Four changes
+took it to 297 to 306 fF: the pair's source straps across the rows on met3 alone, which couple a
+quarter as much to the other source's strips under them as met2 did (20 fF less between sp and
+sn); the source tracks 2 um apart; stubs 1.4 um wide where they cross other tracks and wide only
+where their vias land; and the tails' gates on one poly bar contacted at its two ends instead of a
+wire from every gate (vbn coupling from 38 to 25 fF). Wider spacing between all tracks and
+taking the centre taps off the tracks were tried and gained less than 7 fF, since the stubs grew
+longer. The split pair costs the core outputs, whose met4 lines now run the array's height: 95 fF
+on each against 86 to 88 fF on the first array (``signoff extract signoff/gain_array.toml
+gain_array``, commit 4ddc098).
+
+The second array: wide metal and crossing stubs
+-----------------------------------------------
+
+The 4 um units made each dummy row's met1 tie wider than 3 um, and Magic's met1.3a halo rule
+then failed between neighbouring ties over the tap strip; the ties are 2 um now. In the first
+drawing a column whose upper head's track lay below its lower head's track drew two stubs over
+each other, which LVS saw as dp shorted to dn and cm to vss. Such stubs now share the column side
+by side. The tail dummies first hung on the vbn gate bar, and netgen kept them as a device with
+its gate on vbn; they are tied to vss with their own contacts, and the bar spans the tail gates
+alone.

@@ -134,7 +134,9 @@ and from ``pytest``, as named in each row.
      - Every string has its own switch at its midpoint, so no midpoint strap leaves its column.
        The sp and sn straps of Q are the mirror images of I's, the pair and tail groups
        included. The layout script prints the I-Q difference of each source strap from its
-       drawn squares and cuts.
+       drawn squares and cuts, and, for the second gain plan's array, the effective series
+       resistance of each source, from a solution of its strap network with the strings as
+       loads, which must stay under 1 % of R_S4/2.
      - The layout script's strap report (``make layout``): the sp and sn straps of I and Q,
        tracks, buses and bars with their cuts, differ by 0.0000 ohm, since Q's wiring is the
        mirror image of I's. The top step (+9 to +12 dB) with the array extracted is 2.86 dB
@@ -143,7 +145,10 @@ and from ``pytest``, as named in each row.
        2026-12-20. The extraction carries no resistance, so the common strap resistance does
        not show in these figures. The report sums the squares of every strap of a net (291 ohm
        for sp), which bounds it from above; the effective series resistance of each half
-       was not computed.
+       was not computed for that array. For the second gain plan's array (commit 4ddc098) the
+       shared source straps differ by 0.040 ohm between I and Q, and the effective series
+       resistance is 0.47 to 0.50 ohm against a limit of 0.53 ohm, with 0.0024 ohm at most
+       between I and Q. The rows have not been run on that array.
    * - T4
      - A shunt across the IP's pins scales the pin voltage and the output alike, so a figure
        divided by the pin voltage is the same for every trim code.

@@ -73,9 +73,13 @@ at 20 MHz (three attempts in `doc/design_notes.rst`), and a record outside CI in
 samples at ss_hot stay below the trimmed target of 50 dBc (48.85 and 49.38 dBc), limited by a
 phase error that an amplitude trim cannot remove.
 
-The gain array is drawn by `layout/gain_array.py` (191.1 by 346.4 um, `doc/gain_array.png`). Q's
-wiring is the mirror image of I's, and the script prints an I-Q difference of 0.0000 ohm for the
-source straps.
+The figures above are from the first gain plan's array. The array of the second gain plan is
+drawn by `layout/gain_array.py` from the strings and loads that it reads in
+`netlist/gain_array.spice` (200.0 by 296.1 um, 340 units of which 92 are dummies,
+`doc/gain_array.png`). Each channel's input pair is split into two rows, one under the array and
+one over it, and met5 spines carry each source between them. The script prints the effective
+series resistance that the straps add to each source at +12 dB, 0.47 to 0.50 ohm against the
+limit of 1 % of R_S4/2 (0.53 ohm), and 0.0024 ohm at most between I and Q.
 
 ## Gain trim
 
@@ -186,8 +190,9 @@ through the OpenROAD flow alone, and `make trim-record CORNER=ss_hot` runs the t
 30 samples at one corner. `make sizing` rebuilds the gm/ID tables and prints the sizing
 (`sizing/size.py`), the resistor unit check, the follower's AC run and the trim DAC's Ron/R per
 bit (`sizing/trim_switch.py`). `make layout` draws the gain array into
-`build/gds/gain_array.gds` and prints the I-Q difference of its source straps, and `make plot`
-redraws `doc/gain_array.png` from it.
+`build/gds/gain_array.gds` and prints the I-Q difference of its source straps and the effective
+series resistance that they add to each source, and `make plot` redraws `doc/gain_array.png`
+from it.
 
 ## Sign-off
 
