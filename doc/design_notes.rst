@@ -611,7 +611,7 @@ li beside the gate poly, the drain straps and riser) and about 35 fF in each pai
 source strips' li and met1 beside the gates and drains). The nineteen resistor heads that meet
 each source carry about 25 fF (1.3 fF a head in the one-unit extraction), and the rest lies in
 the tracks, stubs and spine. Four changes
-took it to 297 to 306 fF: the pair's source straps across the rows on met3 alone, which couple a
+took it to 299 to 308 fF: the pair's source straps across the rows on met3 alone, which couple a
 quarter as much to the other source's strips under them as met2 did (20 fF less between sp and
 sn); the source tracks 2 um apart; stubs 1.4 um wide where they cross other tracks and wide only
 where their vias land; and the tails' gates on one poly bar contacted at its two ends instead of a
