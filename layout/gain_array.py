@@ -1158,7 +1158,7 @@ def island_space(length):
     return ISLAND_SPACE if length >= LEAST_ROW_LENGTH else SHORT_ISLAND_SPACE
 
 
-def row_width(islands, length, bar=None):
+def row_width(islands, length):
     lead = 0.0 if length >= LEAST_ROW_LENGTH else SHORT_ISLAND_SPACE
     return lead + sum(len(island) // 2 * length + (len(island) + 1) // 2 * STRIP
                       for island in islands) + island_space(length) * (len(islands) - 1)
@@ -1270,7 +1270,7 @@ def draw_slice(cell, islands, x0, width, length, lvt, channel, group_width, with
         straps[net] = box(cell, MET2, x0, y, x0 + group_width, y + strap_width)
         y += strap_width + STRAP_SPACE
     row_y = snap(y - STRAP_SPACE + CHANNEL_GAP + GATE_CONTACT_GAP + LICON_SIZE + 0.08)
-    row_x = snap(x0 + (group_width - row_width(islands, length, bar)) / 2)
+    row_x = snap(x0 + (group_width - row_width(islands, length)) / 2)
     columns, _ = draw_row(cell, islands, row_x, row_y, width, length, lvt, full_metal, bar)
     crossing = {}
     for net, bottom, top in over:
@@ -1355,7 +1355,7 @@ def draw_group(cell, origin, rows, width, length, lvt, channel, twins, risers, c
     x0, y0 = origin
     spine_width = spine_width or SPINE
     reach = max(abs(offset) for offset in spines.values()) + spine_width / 2 + 1.0 if spines else 0.0
-    group_width = snap(max(max(row_width(islands, length, bar) for islands in rows) + 2 * 0.4,
+    group_width = snap(max(max(row_width(islands, length) for islands in rows) + 2 * 0.4,
                            2 * (reach + len(risers) * RISER_PITCH)))
     centre_x = x0 + group_width / 2
 
@@ -1532,7 +1532,7 @@ def pair_group(cell, origin, channel, design=None, half=0, networks=None, report
                       spine_width=PAIR_SPINE, short_risers=True, record=record)
 
 
-def tail_group(cell, origin, channel, design=None, rows=4, dummies=2, networks=None, report=None):
+def tail_group(cell, origin, channel, design=None, rows=4, dummies=2, report=None):
     """Draw one channel's two tail sinks (nfet_01v8, gate vbn, source vss) as a common-centroid group.
 
     Every row is one diffusion S G D G S G D ..., each drain between two gates of one device
