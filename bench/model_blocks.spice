@@ -35,8 +35,8 @@ xcore_pins core_t1 core_t2 core_t3 core_t4 core_g1 core_g2 core_g3 core_g4 vdd 0
 xcore_bias core_vbn core_vbf core_vbo core_vcmref vdd 0 bias
 xcore_array core_inp_i core_inn_i core_inp_q core_inn_q core_dp_i core_dn_i core_cm_i core_dp_q core_dn_q core_cm_q
 + core_g1 core_g2 core_g3 core_g4 core_vbn vdd 0 gain_array
-xcore_load_i core_dp_i core_dn_i core_cm_i core_vcmref core_vbo core_g1 vdd 0 load_cmfb
-xcore_load_q core_dp_q core_dn_q core_cm_q core_vcmref core_vbo core_g1 vdd 0 load_cmfb
+xcore_load_i core_dp_i core_dn_i core_cm_i core_vcmref core_vbo core_g1 core_g2 vdd 0 load_cmfb
+xcore_load_q core_dp_q core_dn_q core_cm_q core_vcmref core_vbo core_g1 core_g2 vdd 0 load_cmfb
 xcore_fol_i core_dp_i core_dn_i core_outp_i core_outn_i core_vbf vdd 0 follower
 xcore_fol_q core_dp_q core_dn_q core_outp_q core_outn_q core_vbf vdd 0 follower
 

@@ -187,7 +187,7 @@ def chain(subcircuits, name):
 
 
 def string(subcircuits, name):
-    """Units a side, unit sizes and switch (w, l, nf) of a string: leg, midpoint switch, leg."""
+    """Units a side, unit sizes and switch (total w, l, fingers) of a string: leg, midpoint switch, leg."""
     ports, instances = subcircuits[name]
     switches = [instance for instance in instances if instance[2] == SWITCH]
     legs = [instance for instance in instances if instance[2] in subcircuits]
@@ -205,7 +205,9 @@ def string(subcircuits, name):
         halves.append(chain(subcircuits, match[0]))
     if len(halves[0]) != len(halves[1]):
         raise ValueError(f"the halves of {name} differ")
-    return len(halves[0]), halves[0] + halves[1], (size["w"], size["l"], int(size.get("nf", 1)))
+    # m copies of a one-finger switch are drawn as m fingers
+    copies = int(size.get("m", 1))
+    return len(halves[0]), halves[0] + halves[1], (size["w"] * copies, size["l"], int(size.get("nf", 1)) * copies)
 
 
 def read_design(path=NETLIST):

@@ -11,8 +11,8 @@ xcore vdd vss inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q t1 t2 t3 t4 tr
 xpins t1 t2 t3 t4 g1 g2 g3 g4 vdd vss pin_buffer
 xbias vbn vbf vbo vcmref vdd vss bias
 xarray inp_i inn_i inp_q inn_q dp_i dn_i cm_i dp_q dn_q cm_q g1 g2 g3 g4 vbn vdd vss gain_array
-xload_i dp_i dn_i ota_i vcmref vbo g1 vdd vss load_cmfb
-xload_q dp_q dn_q ota_q vcmref vbo g1 vdd vss load_cmfb
+xload_i dp_i dn_i ota_i vcmref vbo g1 g2 vdd vss load_cmfb
+xload_q dp_q dn_q ota_q vcmref vbo g1 g2 vdd vss load_cmfb
 xfol_i dp_i dn_i outp_i outn_i vbf vdd vss follower
 xfol_q dp_q dn_q outp_q outn_q vbf vdd vss follower
 

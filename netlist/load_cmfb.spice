@@ -1,5 +1,5 @@
 * load_cmfb: PMOS load pair and common-mode feedback of one channel
-.subckt load_cmfb dp dn cm vcmref vbo g1 vdd vss
+.subckt load_cmfb dp dn cm vcmref vbo g1 g2 vdd vss
 
 * local PMOS bias, 50 uA from vbo
 xmbn vbp vbo vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
@@ -26,16 +26,22 @@ xmo4 ctl mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48
 
 * loop compensation at the OTA output
 * The long load raises the loop gain while the core output's common-mode pole falls, so the
-* capacitor is 6.3 pF and one array unit in series adds a zero near the crossover.
+* capacitor is 8.8 pF and one array unit in series adds a zero near the crossover.
 xrz ctl zc vss sky130_fd_pr__res_high_po w=4 l=5
-xcc zc vdd sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+xcc zc vdd sky130_fd_pr__cap_mim_m3_1 w=66 l=66
 
-* code-switched pole at the core output, in at the 0 dB code only
-* With T0 near 7 the pair sources' capacitance lifts the 0 dB code above 200 MHz; this pole
-* takes it back. The switch is on while g1 is low.
-xcpp dp pp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xcpn dn pn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-* Ron about 0.15 kohm, small against the capacitor's 6 kohm at 200 MHz
-xspp pp g1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xspn pn g1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* code-switched poles at the core output
+* At the low codes T is high, and the pair sources' capacitance lifts the gain toward 200 MHz
+* while the top codes fall with the core output's own pole. A pole switched in at the 0 dB
+* code (a and b) and at +3 dB (b alone) makes every code fall alike, so the steps hold over
+* the band. Each switch is on while its pin is low; Ron about 0.15 kohm is small against the
+* capacitors' 4 to 8 kohm at 200 MHz.
+xcap dp pa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcan dn na sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xsap pa g1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xsan na g1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xcbp dp pb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcbn dn nb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xsbp pb g2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xsbn nb g2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 .ends load_cmfb

@@ -289,7 +289,7 @@ def channel_deck(design, corner, wiring, raw_names):
         "vsupply vdd 0 dc {vdd}",
         "xbias vbn vbf vbo vcmref vdd 0 bias",
         "xcore inp inn dp dn tap g1 g2 g3 g4 vbn vdd 0 gain_core",
-        "xload dp dn ota vcmref vbo g1 vdd 0 load_cmfb",
+        "xload dp dn ota vcmref vbo g1 g2 vdd 0 load_cmfb",
         "xfol dp dn outp outn vbf vdd 0 follower",
         f"vsp sp 0 dc {INPUT_CM:g} ac {{vin}}",
         f"vsn sn 0 dc {INPUT_CM:g} ac {{-vin}}",
@@ -304,10 +304,11 @@ def channel_deck(design, corner, wiring, raw_names):
         # a lone unit, whose current at 1 V gives the poly's own capacitance
         "vpoly poly 0 dc 0 ac 1",
         f"xpoly poly poly 0 {UNIT_MODEL} w={res_unit.UNIT_W:g} l={res_unit.UNIT_L:g}",
-        # and a lone copy of the switched pole's capacitor
-        "vmim mim 0 dc 0 ac 1",
-        "xmim mim 0 sky130_fd_pr__cap_mim_m3_1 w={:g} l={:g}".format(*pole_size()),
     ]
+    # and a lone copy of each switched pole's capacitor
+    for index, (width, length) in enumerate(pole_sizes()):
+        lines += [f"vmim{index} mim{index} 0 dc 0 ac 1",
+                  f"xmim{index} mim{index} 0 sky130_fd_pr__cap_mim_m3_1 w={width:g} l={length:g}"]
     lines += [f"vg{pin} g{pin} 0 dc 0" for pin in range(1, 5)]
     nodes = dict(zip(SOURCE_NETS + OUTPUT_NETS, ("xcore.sp", "xcore.sn", "dp", "dn")))
     lines += [f"cx_{name} {node} 0 {wiring[name]:.6g}" for name, node in nodes.items()]
@@ -334,7 +335,8 @@ def channel_deck(design, corner, wiring, raw_names):
         if code:
             lines.append(f"alter vg{code} dc = {vdd:g}")
         lines += [f"ac lin 20 {SOLVE:g} {BAND_TOP:g}", f"write {raw_names[f'ac{code}']} v(outp) v(outn) "
-                  f"v(inp) v(inn) v(sp) v(sn) i(vpoly) i(vmim)"]
+                  f"v(inp) v(inn) v(sp) v(sn) i(vpoly) "
+                  + " ".join(f"i(vmim{index})" for index in range(len(POLES)))]
     # every pin high, switches on
     lines += ["op", f"write {raw_names['op_high']} all"]
 
@@ -358,7 +360,7 @@ class Channel:
     op_high: dict
     gains: list
     poly_cap: float
-    pole_cap: float
+    pole_caps: list
     loop_frequency: list
     loop: list
 
@@ -408,7 +410,7 @@ def simulate_channel(design, corner, wiring):
         gains[-1][SOLVE] = output[0] / source[0]
         omega = 2 * math.pi * frequency[0].real
         poly = abs(ac["i(vpoly)"][0].imag) / omega
-        mim = abs(ac["i(vmim)"][0].imag) / omega
+        mim = [abs(ac[f"i(vmim{index})"][0].imag) / omega for index in range(len(POLES))]
 
     # return ratio from the voltage and the current injection
     voltage = -data["loop_v"]["v(tap)"] / data["loop_v"]["v(ota)"]
@@ -458,7 +460,8 @@ class Terms:
     poly_unit: float
     # capacitances at each core output
     output_cap: float
-    pole_cap: float
+    # switched capacitors, each in while its pin is low (g1, then g2)
+    pole_caps: list
     parts_out: dict = field(default_factory=dict)
     r_s0: float = 0.0
 
@@ -501,14 +504,26 @@ def channel_terms(design, corner, channel, wiring):
         tail_cap=tail["capbd"] + overlap(tail), source_junction=pair["capbs"],
         wiring_source=sum(wiring[net] for net in SOURCE_NETS) / len(SOURCE_NETS),
         switch_cap=switch_cap, poly_unit=channel.poly_cap,
-        output_cap=sum(parts_out.values()), pole_cap=channel.pole_cap, parts_out=parts_out,
+        output_cap=sum(parts_out.values()), pole_caps=channel.pole_caps, parts_out=parts_out,
     )
 
 
-def pole_size():
-    """Drawn width and length of the code-switched pole's capacitor in load_cmfb."""
-    item = find(read_cells(NETLIST / "load_cmfb.spice"), "load_cmfb", "xcpp")
-    return float(item.params["w"]), float(item.params["l"])
+# code-switched capacitors at each core output, and the gain pin that takes each out
+POLES = (("xcap", "g1"), ("xcbp", "g2"))
+
+
+def pole_sizes():
+    """Drawn width and length of each code-switched capacitor in load_cmfb."""
+    cells = read_cells(NETLIST / "load_cmfb.spice")
+    sizes = []
+    for name, pin in POLES:
+        item = find(cells, "load_cmfb", name)
+        switch = next((other for other in cells["load_cmfb"].values()
+                       if other.nodes[0] == item.nodes[1] and other.nodes[1] == pin), None)
+        if switch is None:
+            raise ValueError(f"load_cmfb: no switch from {pin} on the plate of {name}")
+        sizes.append((float(item.params["w"]), float(item.params["l"])))
+    return sizes
 
 
 def source_parts(terms, design, code):
@@ -540,8 +555,13 @@ def source_impedance(terms, design, code, frequency):
 
 def output_impedance(terms, design, code, frequency, z_source):
     pair_output = terms.pair_ro + z_source * (1 + terms.n * terms.gm * terms.pair_ro)
-    capacitance = terms.output_cap + (terms.pole_cap if code == 0 else 0.0)
+    capacitance = terms.output_cap + switched_capacitance(terms, code)
     return shunt(frequency, capacitance, design.load_half * terms.unit, terms.load_ro, pair_output)
+
+
+def switched_capacitance(terms, code):
+    """Capacitance of the switched poles that are in at a code: pin k is high from code k on."""
+    return sum(value for pin, value in enumerate(terms.pole_caps, 1) if code < pin)
 
 
 def plan_gain(terms, design, code, frequency):
@@ -668,17 +688,18 @@ def print_plan(design, all_terms, channels):
             print(f"{corner:8s} {code:4d} " + " ".join(f"{value * 1e15:12.1f}" for value in parts.values())
                   + f" {total * 1e15:7.1f}{note}")
 
-    print("\nCore output: capacitance part by part (fF) and its pole at +12 dB and at 0 dB with the switched pole")
+    print("\nCore output: capacitance part by part (fF), the switched capacitors, and the pole at each code")
     names = list(next(iter(all_terms.values())).parts_out)
-    print(f"{'corner':8s} " + " ".join(f"{name:>13s}" for name in names)
-          + f" {'switched':>9s} {'pole +12':>9s} {'pole 0dB':>9s}")
+    print(f"{'corner':8s} " + " ".join(f"{name:>13s}" for name in names) + f" {'switched':>11s} "
+          + " ".join(f"{'code ' + str(code):>8s}" for code in range(CODES)))
     for corner, terms in all_terms.items():
         resistance = output_resistance(terms, design)
-        top = 1 / (2 * math.pi * resistance * terms.output_cap)
-        bottom = 1 / (2 * math.pi * resistance * (terms.output_cap + terms.pole_cap))
-        note = "" if top >= CORE_POLE_MIN else f"  below {CORE_POLE_MIN / 1e6:.0f} MHz"
+        poles = [1 / (2 * math.pi * resistance * (terms.output_cap + switched_capacitance(terms, code)))
+                 for code in range(CODES)]
+        note = "" if poles[-1] >= CORE_POLE_MIN else f"  below {CORE_POLE_MIN / 1e6:.0f} MHz at +12 dB"
         print(f"{corner:8s} " + " ".join(f"{value * 1e15:13.1f}" for value in terms.parts_out.values())
-              + f" {terms.pole_cap * 1e15:9.1f} {top / 1e6:5.0f} MHz {bottom / 1e6:5.0f} MHz{note}")
+              + f" {'+'.join(f'{value * 1e15:.0f}' for value in terms.pole_caps):>11s} "
+              + " ".join(f"{pole / 1e6:4.0f} MHz" for pole in poles) + note)
 
     print("\nRise of each code from 10 to 200 MHz (dB): plan, then ngspice")
     print(f"{'corner':8s} " + " ".join(f"{'code ' + str(code):>13s}" for code in range(CODES)))
@@ -712,7 +733,7 @@ def print_plan(design, all_terms, channels):
     for corner, terms in all_terms.items():
         frequency, margin = crossover(channels[corner].loop_frequency, channels[corner].loop)
         resistance = parallel(terms.load_ro, terms.pair_ro + terms.tail_ro * (1 + terms.n * terms.gm * terms.pair_ro))
-        pole = 1 / (2 * math.pi * resistance * (terms.output_cap + terms.pole_cap))
+        pole = 1 / (2 * math.pi * resistance * (terms.output_cap + switched_capacitance(terms, 0)))
         ratio = frequency / pole
         print(f"{corner:8s} {frequency / 1e6:6.1f} MHz {margin:5.1f}d {pole / 1e6:5.0f} MHz {ratio:6.2f}"
               + ("" if ratio <= CROSSOVER_RATIO_MAX else f"  above {CROSSOVER_RATIO_MAX:.2f}"))

@@ -323,7 +323,7 @@ def plan_terms(design, **overrides):
         switch_ron={path: 0.05 * 2 * 500 * string.units for path, string in
                     zip(paths, [s for segment in design.segments for s in segment])},
         tail_cap=230e-15, source_junction=130e-15, wiring_source=150e-15,
-        switch_cap={path: 10e-15 for path in paths}, poly_unit=3e-15, output_cap=350e-15, pole_cap=130e-15,
+        switch_cap={path: 10e-15 for path in paths}, poly_unit=3e-15, output_cap=350e-15, pole_caps=[200e-15, 100e-15],
     )
     values.update(overrides)
     return size.Terms(**values)
@@ -334,7 +334,7 @@ def ideal(design):
     return plan_terms(design, tail_ro=1e15, load_ro=1e15, pair_ro=1e15, follower_gain=1.0,
                       switch_ron=dict.fromkeys(paths, 0.0), tail_cap=0.0, source_junction=0.0,
                       wiring_source=0.0, switch_cap=dict.fromkeys(paths, 0.0), poly_unit=0.0,
-                      output_cap=0.0, pole_cap=0.0)
+                      output_cap=0.0, pole_caps=[0.0, 0.0])
 
 
 def test_parallel():
@@ -388,14 +388,21 @@ def test_source_capacitance_counts_only_the_strings_that_are_off():
 
 def test_source_capacitance_lifts_the_low_code_and_the_pole_takes_it_back():
     design = plan_design()
-    terms = plan_terms(design, output_cap=1e-18, pole_cap=0.0)
+    terms = plan_terms(design, output_cap=1e-18, pole_caps=[0.0, 0.0])
     rise = size.rise_db(size.plan_gain(terms, design, 0, 10e6), size.plan_gain(terms, design, 0, 200e6))
     assert rise > 0.1
-    pole = plan_terms(design, output_cap=1e-18, pole_cap=300e-15)
+    pole = plan_terms(design, output_cap=1e-18, pole_caps=[300e-15, 0.0])
     lowered = size.rise_db(size.plan_gain(pole, design, 0, 10e6), size.plan_gain(pole, design, 0, 200e6))
     assert lowered < rise - 0.1
     top = size.rise_db(size.plan_gain(pole, design, 4, 10e6), size.plan_gain(pole, design, 4, 200e6))
     assert abs(top) < 0.05
+
+
+def test_switched_capacitance_by_code():
+    design = plan_design()
+    terms = plan_terms(design)
+    assert [size.switched_capacitance(terms, code) for code in range(5)] == pytest.approx(
+        [300e-15, 100e-15, 0.0, 0.0, 0.0])
 
 
 def test_equal_ron_ratio_leaves_the_steps_alone():
