@@ -6,9 +6,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FUNCTION_LOG := build/signoff/iqvga.sim.function/spec/function/tt/post.log
 CORNER ?= tt
 SIM_CORES ?= 2
+SAMPLES ?= 30
 MODEL_RUNS := build/signoff/iqvga.sim.model/spec/model
 
-.PHONY: setup sim check test layout plot model model-irr model-gain trim-record datasheet crossed signoff sizing flow clean
+.PHONY: setup sim check test layout plot model model-irr model-gain trim-record error-split datasheet crossed signoff sizing flow clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -50,6 +51,11 @@ model-gain: model
 # trim search over 30 samples at one corner, longer than CI affords outside tt
 trim-record: setup layout model
 	$(SIGNOFF) sim -j $(SIM_CORES) signoff/iqvga.toml trim --corner $(CORNER) --samples 30
+
+# random I/Q error of the irr bench split by block at one corner, outside CI (about 75 CPU minutes
+# at 30 samples); the table goes to build/error_split/CORNER/table.md
+error-split: setup layout
+	$(PYTHON) -m measure.error_split --corner $(CORNER) --samples $(SAMPLES) --jobs $(SIM_CORES)
 
 # datasheet figures: the datasheet bench at every corner, then the plots and tables from the
 # folders of a whole `signoff run signoff/iqvga.toml`, which must have run first

@@ -583,3 +583,18 @@ lower, and the slow hot tails run out of headroom at the 0 dB swing. The next wo
 ff at 95 C and 1.62 V with low passives (-44.78 dBc). It is not mended and stands in
 ``signoff/pending``. A wider tail (lower VDSAT) or a bias that tracks the resistors less would
 restore the margin.
+
+The error split: a wrapper that moved the mismatch draws
+--------------------------------------------------------
+
+``measure/error_split.py`` holds a block's mismatch at zero by calling each of its kit devices
+through a one-line wrapper subcircuit that declares ``mismatch_factor=0``, which the kit's device
+subcircuits see because ngspice looks parameters up through the calling instances. Its first
+wrapper passed the device's sizes on as ``w={w} l={l}``. The check that prints every device's
+mismatch parameter in two samples then found the quiet devices at their nominal values, as meant,
+but every MOS and resistor after the first wrapped MOS with a draw other than in the run with
+every block on, so the other blocks' mismatch was no longer the same sample. A small deck showed
+the cause: a MOS subcircuit of the kit that receives its sizes as expressions takes one AGAUSS draw
+more, with ``mismatch_factor`` at 0 or at 1 alike, while the resistor does not. The wrapper now
+holds the device line with its sizes written out, and each run of the tool repeats the check on
+all 1603 mismatch parameters of the IP with the drawn array, in two samples of each configuration.

@@ -183,7 +183,10 @@ make check    # the model and pytest, the drawn array, then signoff run on every
 long records. `make datasheet`, after a whole `signoff run signoff/iqvga.toml`, runs the datasheet
 bench at every corner and redraws the datasheet's plots and tables. `make flow` runs trim_sar
 through the OpenROAD flow alone, and `make trim-record CORNER=ss_hot` runs the trim search over
-30 samples at one corner. `make sizing` rebuilds the gm/ID tables and prints the sizing
+30 samples at one corner. `make error-split CORNER=ss_hot` splits the random I/Q amplitude and
+phase error of the irr bench by block (`measure/error_split.py`, 30 samples, about 75 CPU minutes
+and 40 minutes on two cores, outside CI) and writes its table to
+`build/error_split/ss_hot/table.md`. `make sizing` rebuilds the gm/ID tables and prints the sizing
 (`sizing/size.py`), the resistor unit check, the follower's AC run and the trim DAC's Ron/R per
 bit (`sizing/trim_switch.py`). `make layout` draws the gain array into
 `build/gds/gain_array.gds` and prints the I-Q difference of its source straps, and `make plot`
