@@ -456,7 +456,7 @@ def main(argv=None):
                         help="samples of the unchanged configuration that the all-on run must repeat")
     parser.add_argument("--reread", action="store_true", help="read the runs of the last split again, simulating nothing")
     parser.add_argument("--load-detail", action="store_true",
-                        help="split the load cell into its load transistors and the rest (CMFB amplifier, load bias)")
+                        help="split the load cell into its load transistors, CMFB amplifier and load bias")
     args = parser.parse_args(argv)
 
     start = time.time()

@@ -32,7 +32,8 @@ LABELS = {
     "tails": "tails",
     "load_cmfb": "load and CMFB",
     "load_transistors": "load transistors",
-    "cmfb_and_bias": "CMFB amplifier and load bias",
+    "cmfb_amplifier": "CMFB amplifier",
+    "load_bias": "load bias",
     "load_resistors": "R_L",
     "degeneration": "degeneration",
     "followers": "followers and sinks",
@@ -197,6 +198,28 @@ def conducting(leaf):
     return list(leaf.nodes)
 
 
+def current_groups(leaves, excluded):
+    """Union-find over the nets that the devices' current paths join, never through the excluded
+    nets; returns the function that maps a joined net to its group."""
+    parent = {}
+
+    def find(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for leaf in leaves:
+        nets = [node for node in conducting(leaf) if node not in excluded]
+        for net in nets:
+            find(net)
+        for first, second in zip(nets, nets[1:]):
+            parent[find(first)] = find(second)
+    find.nets = parent
+    return find
+
+
 def classify_array(array, outside_nets, inputs=INPUTS, supplies=SUPPLIES):
     """Blocks of the gain array's devices, from their connections alone.
 
@@ -228,30 +251,17 @@ def classify_array(array, outside_nets, inputs=INPUTS, supplies=SUPPLIES):
         else:
             rest.append(leaf)
 
-    parent = {}
-
-    def find(net):
-        parent.setdefault(net, net)
-        while parent[net] != net:
-            parent[net] = parent[parent[net]]
-            net = parent[net]
-        return net
-
-    for leaf in rest:
-        nets = [node for node in conducting(leaf) if node not in supplies]
-        for net in nets:
-            find(net)
-        for first, second in zip(nets, nets[1:]):
-            parent[find(first)] = find(second)
+    find = current_groups(rest, set(supplies))
     source_groups = {find(net) for net in sources}
     output_groups = {find(net) for net in outputs}
     if source_groups & output_groups:
         raise MeasureError("the pair's sources and outputs are joined by the array's own devices")
-    live = source_groups | output_groups | {find(net) for net in outside_nets | set(inputs) if net in parent}
+    joined = find.nets
+    live = source_groups | output_groups | {find(net) for net in outside_nets | set(inputs) if net in joined}
     for leaf in rest:
         nets = [node for node in conducting(leaf) if node not in supplies]
         group = find(nets[0]) if nets else None
-        dead = all(node in supplies or (node in parent and find(node) not in live and node not in outside_nets)
+        dead = all(node in supplies or (node in joined and find(node) not in live and node not in outside_nets)
                    for node in leaf.nodes)
         if group in source_groups:
             blocks[leaf.path] = "degeneration"
@@ -267,26 +277,48 @@ def classify_array(array, outside_nets, inputs=INPUTS, supplies=SUPPLIES):
 def classify(leaves, array_cell=ARRAY_CELL, cell_blocks=CELL_BLOCKS, load_detail=False):
     """Block of every kit device of the IP, keyed by its path.
 
-    With load_detail, the load cell is split into the MOS whose channel reaches a core output (the
-    load transistors) and the rest (the CMFB amplifier and the load's bias).
+    With load_detail, the load cell is split three ways: the MOS whose channel reaches a core
+    output (the load transistors), the devices joined by their current paths to one whose gate
+    senses a net of R_L (the CMFB amplifier), and the rest (the load's bias).
     """
     array = [leaf for leaf in leaves if leaf.cell == array_cell]
     if not array:
         raise MeasureError(f"no device found in {array_cell}")
     outside = {node for leaf in leaves if leaf.cell != array_cell for node in leaf.nodes}
     blocks = classify_array(array, outside)
-    outputs = {node for leaf in array if blocks[leaf.path] == "pair" for node in (leaf.nodes[0], leaf.nodes[2])} & outside
     for leaf in leaves:
         if leaf.cell == array_cell:
             continue
         if leaf.cell is None:
             blocks[leaf.path] = "top_level"
-        elif load_detail and cell_blocks.get(leaf.cell) == "load_cmfb":
-            on_output = "fet" in leaf.model and {leaf.nodes[0], leaf.nodes[2]} & outputs
-            blocks[leaf.path] = "load_transistors" if on_output else "cmfb_and_bias"
         else:
             blocks[leaf.path] = cell_blocks.get(leaf.cell, leaf.cell)
+    if load_detail:
+        blocks.update(split_load(leaves, blocks))
     return blocks
+
+
+def split_load(leaves, blocks, supplies=SUPPLIES):
+    """Load transistors, CMFB amplifier and load bias among the load cell's devices."""
+    array_nets = {node for leaf in leaves if leaf.cell == ARRAY_CELL for node in leaf.nodes}
+    outputs = {node for leaf in leaves if blocks[leaf.path] == "pair" for node in (leaf.nodes[0], leaf.nodes[2])}
+    outputs &= {node for leaf in leaves if leaf.cell != ARRAY_CELL for node in leaf.nodes}
+    sensed = {node for leaf in leaves if blocks[leaf.path] == "load_resistors" for node in conducting(leaf)}
+    load = [leaf for leaf in leaves if blocks[leaf.path] == "load_cmfb"]
+    result = {}
+    rest = []
+    for leaf in load:
+        if "fet" in leaf.model and {leaf.nodes[0], leaf.nodes[2]} & outputs:
+            result[leaf.path] = "load_transistors"
+        else:
+            rest.append(leaf)
+    find = current_groups(rest, set(supplies) | array_nets)
+    sensing = {find(net) for leaf in rest if "fet" in leaf.model and leaf.nodes[1] in sensed - outputs
+               for net in conducting(leaf) if net in find.nets}
+    for leaf in rest:
+        groups = {find(net) for net in conducting(leaf) if net in find.nets}
+        result[leaf.path] = "cmfb_amplifier" if groups & sensing else "load_bias"
+    return result
 
 
 def block_order(blocks):

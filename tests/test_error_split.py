@@ -276,7 +276,7 @@ def test_first_array_schematic_blocks():
     leaves = flatten(subckts, "iqvga", CELLS)
     blocks = classify(leaves)
     assert census(leaves, blocks) == {"pair": 4, "tails": 4, "load_resistors": 64, "degeneration": 280 + 62,
-                                      "load_cmfb": 6, "followers": 4, "bias": 2}
+                                      "load_cmfb": 10, "followers": 4, "bias": 2}
     assert blocks[("xcore", "xarray", "xcore_q", "xmn")] == "pair"
     assert blocks[("xcore", "xarray", "xcore_i", "xmtp")] == "tails"
     assert blocks[("xcore", "xarray", "xcore_q", "xln4", "xr3")] == "load_resistors"
@@ -390,7 +390,8 @@ def test_load_detail_splits_the_load_cell():
     leaves = flatten(ip((CASES / "first_array.spice").read_text()), "iqvga", CELLS)
     blocks = classify(leaves, load_detail=True)
     assert blocks[("xcore", "xload_q", "xmln")] == "load_transistors"
-    assert blocks[("xcore", "xload_i", "xmo1")] == "cmfb_and_bias"
+    assert blocks[("xcore", "xload_i", "xmo3")] == "cmfb_amplifier"
+    assert blocks[("xcore", "xload_q", "xmbp")] == "load_bias"
     counts = census(leaves, blocks)
-    assert (counts["load_transistors"], counts["cmfb_and_bias"]) == (4, 2)
+    assert (counts["load_transistors"], counts["cmfb_amplifier"], counts["load_bias"]) == (4, 4, 2)
     assert "load_cmfb" not in counts

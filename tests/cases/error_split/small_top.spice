@@ -17,6 +17,8 @@ cw_vbn vbn vss 40f
 xmlp dp cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=66 l=0.35 nf=12
 xmln dn cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=66 l=0.35 nf=12
 xmo1 mir cm tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1
+xmo3 mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2
+xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 nf=1
 .ends load_cmfb
 
 .subckt follower dp dn outp outn vdd vss
