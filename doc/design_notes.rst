@@ -598,3 +598,28 @@ the cause: a MOS subcircuit of the kit that receives its sizes as expressions ta
 more, with ``mismatch_factor`` at 0 or at 1 alike, while the resistor does not. The wrapper now
 holds the device line with its sizes written out, and each run of the tool repeats the check on
 all 1603 mismatch parameters of the IP with the drawn array, in two samples of each configuration.
+
+The random I/Q error at ss_hot: the CMFB amplifier, not the load
+-----------------------------------------------------------------
+
+Over 30 samples at ss_hot the random amplitude error of the irr bench is 0.084 to 0.094 dB (sigma)
+at every code, three times ff_cold's, and the review put it down to the load's output resistance.
+``make error-split CORNER=ss_hot`` (commit b6aa251, the first circuit of d325767 with the array
+extracted) keeps the kit's mismatch on in one block at a time with the same seeds. The load and
+CMFB cell alone gives 0.084 to 0.092 dB and 0.16 to 0.19 deg, 97 % of the amplitude variance and
+94 % of the phase variance. Every other block stays under 0.009 dB: the degeneration 0.004 to
+0.008 dB (and 0.044 deg of phase at the 0 dB code), R_L 0.006 dB, the tails 0.003 to 0.005 dB,
+the trim DAC 0.002 dB, the pair under 0.002 dB. The blocks' variances add up to 0.96 to 1.00
+times the all-on variance in amplitude and 0.90 to 1.01 in phase.
+
+Split further (``python3 -m measure.error_split --corner ss_hot --samples 10 --load-detail --only
+load_transistors,cmfb_amplifier,load_bias``, commit 969dcb0) the load transistors' own mismatch
+gives only 0.0015 to 0.0019 dB and the load's bias 0.002 dB, while the five-transistor CMFB
+amplifier gives 0.087 to 0.095 dB, all of the all-on spread. Its input pair (2 by 1 um, lvt) and
+mirror are the smallest matched devices that the signal path depends on, so the two channels' output
+common modes move apart, and at ss_hot, where the load has the least room, the gain is likely to
+follow the common mode. A low r_op would then be the lever that turns a common-mode offset into
+gain rather than the source of the spread. The irr bench prints no common mode, so no committed run
+shows that path. Not mended here: the second gain plan sizes the CMFB loop with the longer load, and
+it should also hold the amplifier's offset (larger input pair and mirror) and the gain's slope
+against the output common mode.
