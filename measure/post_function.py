@@ -1,4 +1,4 @@
-"""Gain, gain steps, image rejection, output common mode and headroom margins at each code of the function bench."""
+"""Gain, gain steps, image rejection, output common mode, headroom margins and the common-mode glitch of the function bench."""
 
 import argparse
 import math
@@ -79,6 +79,30 @@ def analyse(record, window, freq, settle, guard, min_periods, power_up=0.0):
     return figures
 
 
+def common_mode_glitch(record, edge, freq, guard, window):
+    """Largest excursion of each channel's output common mode after a pin edge, V.
+
+    The reference is the mean over the whole tone period that ends guard before the edge, which
+    drops the common-mode ripple at twice the tone. The search starts at that same point, since
+    the pin buffer can act before the pin crosses half level, and runs to window after the edge.
+    """
+    time = record.time
+    start, stop = edge - guard, edge + window
+    if start - 1 / freq < time[0]:
+        raise MeasureError(f"the pin edge at {edge * 1e6:.4f} us leaves no whole tone period before it")
+    if stop > time[-1]:
+        raise MeasureError(f"the record ends at {time[-1] * 1e6:.4f} us, before the common-mode window of "
+                           f"{window * 1e9:g} ns after the pin edge at {edge * 1e6:.4f} us")
+    excursions = {}
+    for channel in "iq":
+        common = 0.5 * (record.column(f"v(outp_{channel})") + record.column(f"v(outn_{channel})"))
+        before = float(np.mean(resample(time, common, freq, start - 1 / freq, 1)[1]))
+        inside = (time >= start) & (time <= stop)
+        span = np.concatenate(([np.interp(start, time, common)], common[inside], [np.interp(stop, time, common)]))
+        excursions[channel] = float(np.max(np.abs(span - before)))
+    return excursions
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.post_function")
     parser.add_argument("--freq", type=float, default=20e6, help="tone frequency, Hz")
@@ -88,9 +112,13 @@ def main(argv=None):
     parser.add_argument("--guard", type=float, default=1e-9,
                         help="time left out before each pin edge, because the pin buffer can act before the pin crosses half level, s")
     parser.add_argument("--min-periods", type=int, default=4, help="fewest whole periods to analyse in a window")
+    parser.add_argument("--cm-window", type=float, default=100e-9,
+                        help="time after each pin edge searched for the output common mode's excursion, s")
     args = parser.parse_args(argv)
     if args.freq <= 0 or args.settle < 0 or args.guard < 0 or args.power_up < 0 or args.min_periods < 1:
         parser.error("--freq and --min-periods must be positive, --settle, --power-up and --guard not negative")
+    if args.cm_window <= 0:
+        parser.error("--cm-window must be positive")
 
     try:
         record = read_wrdata(signoff_dir() / "function.dat")
@@ -103,6 +131,8 @@ def main(argv=None):
         results = [(window, analyse(record, window, args.freq, args.settle, 0 if window is last else args.guard,
                                     args.min_periods, args.power_up))
                    for window in windows]
+        glitches = [(below, window, common_mode_glitch(record, window.start, args.freq, args.guard, args.cm_window))
+                    for below, window in zip(windows[:-1], windows[1:])]
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -123,6 +153,11 @@ def main(argv=None):
                         for channel in "iq")
         print(f"{window.code}   {figures['gain_i']:9.3f}  {figures['gain_q']:9.3f}{steps}  {figures['irr_db']:7.2f}"
               f"  {figures['vocm_i']:8.4f}  {figures['vocm_q']:8.4f}  {figures['periods']:7d}", file=sys.stderr)
+    print(f"\npin edge         cm glitch I mV  cm glitch Q mV  (largest excursion within {args.cm_window * 1e9:g} ns)",
+          file=sys.stderr)
+    for below, window, excursions in glitches:
+        print(f"edge {below.code}-{window.code}  {excursions['i'] * 1e3:14.2f}  {excursions['q'] * 1e3:14.2f}"
+              f"  at {window.start * 1e6:.4f} us", file=sys.stderr)
     sys.stderr.flush()
 
     for window, figures in results:
@@ -132,6 +167,8 @@ def main(argv=None):
         lines += [(name, figures[name]) for _, name in MARGINS if name in figures]
         for name, value in lines:
             print(f"{name} = {value:.6g}", flush=True)
+    worst = max(value for _, _, excursions in glitches for value in excursions.values())
+    print(f"cm_glitch_mv = {worst * 1e3:.6g}", flush=True)
     return 0
 
 

@@ -1,29 +1,29 @@
 * IQVGA gain pin buffers
 
+* Each midpoint switch gate gets an RC edge of 20 to 45 ns, so that the switches' gate charge
+* reaches the pair sources slowly enough for the output common mode to hold. The pins are static.
 .subckt pin_buffer t1 t2 t3 t4 g1 g2 g3 g4 vdd vss
-
-* pin t1
-xn1a tb1 t1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1a tb1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1b g1 tb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xp1b g1 tb1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=4 ad=2.175 as=2.175 pd=16.74 ps=16.74
-
-* pin t2
-xn2a tb2 t2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2a tb2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2b g2 tb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xp2b g2 tb2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=4 ad=2.175 as=2.175 pd=16.74 ps=16.74
-
-* pin t3
-xn3a tb3 t3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp3a tb3 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn3b g3 tb3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xp3b g3 tb3 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=4 ad=2.175 as=2.175 pd=16.74 ps=16.74
-
-* pin t4
-xn4a tb4 t4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp4a tb4 t4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn4b g4 tb4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xp4b g4 tb4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=4 ad=2.175 as=2.175 pd=16.74 ps=16.74
-
+xpin1 t1 g1 vdd vss pin_edge
+xpin2 t2 g2 vdd vss pin_edge
+xpin3 t3 g3 vdd vss pin_edge
+xpin4 t4 g4 vdd vss pin_edge
 .ends pin_buffer
+
+* one pin: inverter, driver, and the RC that sets the gate's edge
+.subckt pin_edge t g vdd vss
+
+* input inverter, minimum n and a p twice as wide for a threshold near vdd/2
+xna tb t vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa tb t vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* driver, 0.2 to 0.46 kohm on, under 5 % of xr at every corner, so the MOS corner hardly moves the edge
+xnb gd tb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xpb gd tb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=4 ad=2.175 as=2.175 pd=16.74 ps=16.74
+
+* 10 kohm into 1 pF plus the gate line: tau of 12 ns at tt, 26 ns from 10 to 90 %
+xr gd g vss sky130_fd_pr__res_high_po w=0.69 l=20
+* The MIM holds most of the node's capacitance (today's lines carry 0.17 to 0.27 pF of gates and
+* wiring), so three times that load slows the edge by about 1.3 and not 3.
+xc g vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+.ends pin_edge

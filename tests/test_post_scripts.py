@@ -17,7 +17,7 @@ from measure.image import budget_irr_db  # noqa: E402
 STARTUP = ROOT / "tests" / "cases" / "startup"
 FIRST_CODE_NAMES = ["irr_db", "gain_db", "gain_db", "vocm_v", "vocm_v", "load_vsd_min_v", "sink_vds_min_v"]
 STEP_CODE_NAMES = FIRST_CODE_NAMES[:5] + ["step_db", "step_db"] + FIRST_CODE_NAMES[5:]
-FUNCTION_NAMES = FIRST_CODE_NAMES + STEP_CODE_NAMES * 4
+FUNCTION_NAMES = FIRST_CODE_NAMES + STEP_CODE_NAMES * 4 + ["cm_glitch_mv"]
 
 
 def parse(stdout):
@@ -141,7 +141,7 @@ def test_function_steps_of_both_channels(function_folder, call):
     assert steps[2][1] > 3.3 and steps[3][1] < 2.7
 
 
-@pytest.mark.parametrize("column", ["v(sin_q)", "v(outp_i)", "v(t3)"])
+@pytest.mark.parametrize("column", ["v(sin_q)", "v(outp_i)", "v(outn_q)", "v(t3)"])
 def test_function_missing_column_fails(tmp_path, call, column):
     make_cases.write_function_folder(tmp_path, drop=[column])
     code, figures, errors = call("post_function", tmp_path, "--settle", 100e-9)
@@ -195,6 +195,50 @@ def test_function_silent_channel_reads_as_failing_figures(tmp_path, call):
     gain_q = [value for name, value in figures if name == "gain_db"][1::2]
     assert irr == pytest.approx([0.0] * 5, abs=0.1)
     assert max(gain_q) < -60
+
+
+def glitch_table(errors):
+    """Per-edge common-mode excursions from the stderr table, {(before, after): (I mV, Q mV)}."""
+    table = {}
+    for line in errors.splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0] == "edge":
+            table[tuple(fields[1].split("-"))] = (float(fields[2]), float(fields[3]))
+    return table
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_function_cm_glitch_every_edge_and_channel(tmp_path, call, swap):
+    plan = make_cases.write_function_folder(tmp_path, swap_glitches=swap)
+    code, figures, errors = call("post_function", tmp_path, "--settle", 100e-9)
+    assert code == 0, errors
+    expected = {channel: [1e3 * value for value in make_cases.glitch_expected(plan, channel)] for channel in "iq"}
+    table = glitch_table(errors)
+    edges = list(zip(make_cases.CODES[:-1], make_cases.CODES[1:]))
+    assert list(table) == edges
+    for index, edge in enumerate(edges):
+        assert table[edge] == pytest.approx((expected["i"][index], expected["q"][index]), abs=0.02), edge
+    assert figures[-1][0] == "cm_glitch_mv"
+    assert figures[-1][1] == pytest.approx(57.0, abs=0.01)
+    # Q's worst (third edge) without the swap, I's with it; the other channel peaks at the last edge
+    worst = "i" if swap else "q"
+    assert max(expected[worst]) == pytest.approx(57.0) and expected[worst].index(57.0) == 2
+    assert max(expected["q" if swap else "i"]) == pytest.approx(52.0)
+
+
+def test_function_cm_glitch_dip_counts_by_size(function_folder):
+    folder, plan = function_folder
+    code, _, errors = run("post_function", folder, "--settle", 100e-9)
+    assert code == 0, errors
+    # a 50 mV dip in I at 1100, on a 2 mV rise and a 10 mV ripple crest
+    assert glitch_table(errors)["1000", "1100"][0] == pytest.approx(38.0, abs=0.02)
+
+
+def test_function_cm_glitch_window_past_the_record_fails(tmp_path, call):
+    make_cases.write_function_folder(tmp_path, stop=1.7e-6 + 90e-9)
+    code, figures, errors = call("post_function", tmp_path, "--settle", 0, "--min-periods", 1)
+    assert code != 0 and not figures
+    assert "before the common-mode window of 100 ns after the pin edge at 1.7003 us" in errors
 
 
 # Start-up

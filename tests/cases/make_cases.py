@@ -89,13 +89,36 @@ def function_plan():
             "vocm_q": 0.44 + 0.002 * index,
             "load_vsd_min": 0.40 - 0.03 * index,
             "sink_vds_min": 0.25 - 0.01 * index,
+            "glitch_i": GLITCHES[code][0],
+            "glitch_q": GLITCHES[code][1],
         })
     return plan
 
 
-def function_record(codes=CODES, window=400e-9, first_window=500e-9, freq=FREQ, seed=SEED, silent=None):
+# Common-mode bump at the edge into each code, I and Q, V. The worst is Q's at 1110, and I's
+# largest is at the last edge, so a swapped channel or a lost edge shows.
+GLITCHES = {"0000": (0.0, 0.0), "1000": (0.030, 0.012), "1100": (-0.050, 0.025),
+            "1110": (0.018, 0.045), "1111": (0.040, 0.005)}
+RIPPLE = 0.01
+
+
+def glitch_expected(plan, channel):
+    """Excursion at each edge from the common mode before it, V.
+
+    Every edge falls on a crest of the ripple at twice the tone, and the bump decays in 10 ns,
+    well inside the ripple's next crest, so the largest excursion is at the edge itself.
+    """
+    return [abs(after[f"vocm_{channel}"] - before[f"vocm_{channel}"] + RIPPLE + after[f"glitch_{channel}"])
+            for before, after in zip(plan[:-1], plan[1:])]
+
+
+def function_record(codes=CODES, window=400e-9, first_window=500e-9, freq=FREQ, seed=SEED, silent=None,
+                    swap_glitches=False):
     """Columns of function.dat walking the pins through codes, with its plan of known figures."""
     plan = {entry["code"]: entry for entry in function_plan()}
+    if swap_glitches:
+        for entry in plan.values():
+            entry["glitch_i"], entry["glitch_q"] = entry["glitch_q"], entry["glitch_i"]
     starts = [0.0] + [first_window + index * window for index in range(len(codes) - 1)]
     stop = first_window + (len(codes) - 1) * window
     breakpoints = [point for start in starts[1:] for point in (start, start + EDGE)]
@@ -135,7 +158,8 @@ def function_record(codes=CODES, window=400e-9, first_window=500e-9, freq=FREQ, 
     if silent:
         output[silent] = np.zeros(time.size)
     for channel in "iq":
-        common = per_code(f"vocm_{channel}") + 0.01 * np.cos(2 * omega * time) + 0.03 * disturbance
+        common = (per_code(f"vocm_{channel}") + RIPPLE * np.cos(2 * omega * time)
+                  + per_code(f"glitch_{channel}") * disturbance)
         differential = output[channel] + 0.05 * disturbance
         columns[f"v(outp_{channel})"] = powerup * (common + differential / 2)
         columns[f"v(outn_{channel})"] = powerup * (common - differential / 2)
@@ -151,8 +175,12 @@ def function_record(codes=CODES, window=400e-9, first_window=500e-9, freq=FREQ, 
     return list(columns), list(columns.values()), [plan[code] for code in codes]
 
 
-def write_function_folder(folder, codes=CODES, window=400e-9, drop=(), silent=None):
-    names, columns, plan = function_record(codes, window, silent=silent)
+def write_function_folder(folder, codes=CODES, window=400e-9, drop=(), silent=None, swap_glitches=False,
+                          stop=None):
+    names, columns, plan = function_record(codes, window, silent=silent, swap_glitches=swap_glitches)
+    if stop is not None:
+        kept = columns[0] <= stop
+        columns = [column[kept] for column in columns]
     kept = [(name, column) for name, column in zip(names, columns) if name not in drop]
     write_wrdata(Path(folder) / "function.dat", [name for name, _ in kept], [column for _, column in kept],
                  f"function bench, codes {' '.join(codes)}")
