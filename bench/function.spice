@@ -8,11 +8,14 @@ vsup vdd 0 pwl(0 0 {tramp} {vdd})
 * 20 MHz tones sized for 0.5 Vppd out at +12 dB
 .param amp_i=62.9m amp_q=62.9m
 
-* pins step one by one through 1 kohm with 0.5 ns edges
-vt1 pt1 0 pwl(0 0 4.0u 0 4.0005u {vdd})
-vt2 pt2 0 pwl(0 0 4.8u 0 4.8005u {vdd})
-vt3 pt3 0 pwl(0 0 5.6u 0 5.6005u {vdd})
-vt4 pt4 0 pwl(0 0 6.4u 0 6.4005u {vdd})
+* Pins step one by one through 1 kohm with 0.5 ns edges, 0.5 us apart. The outputs settle by
+* 1.4 us (ss_cold) and within 0.1 us of each pin edge, so the post script skips 0.6 us after the
+* ramp and 0.2 us after each edge, and each code keeps five tone periods and the common-mode
+* window of 100 ns after its edge.
+vt1 pt1 0 pwl(0 0 1.9u 0 1.9005u {vdd})
+vt2 pt2 0 pwl(0 0 2.4u 0 2.4005u {vdd})
+vt3 pt3 0 pwl(0 0 2.9u 0 2.9005u {vdd})
+vt4 pt4 0 pwl(0 0 3.4u 0 3.4005u {vdd})
 rt1 pt1 t1 1k
 rt2 pt2 t2 1k
 rt3 pt3 t3 1k
@@ -35,7 +38,7 @@ rtrim5 ptrim5 trim5 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 7.2u 0 0.5n uic
+tran 0.5n 3.9u 0 0.5n uic
 
 * headroom of the loads and of the tail and follower sinks
 * Once the array is extracted, signoff renames a path that starts at xarray (xcore_i.sp becomes
