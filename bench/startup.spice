@@ -1,4 +1,4 @@
-startup: bias start-up after supply ramps of 1 us and 1 ms from every node at 0 V
+startup: bias start-up and output common mode after supply ramps of 1 us and 1 ms from every node at 0 V
 .include bench/rig.spice
 .include bench/pins.spice
 
@@ -17,12 +17,12 @@ wrdata startup_ref.dat i(vsup)
 
 * 1 us ramp
 tran 20n 21u 0 20n uic
-wrdata startup_fast.dat i(vsup)
+wrdata startup_fast.dat i(vsup) v(outp_i) v(outn_i) v(outp_q) v(outn_q)
 
 * 1 ms ramp
 alterparam tramp=1m
 reset
 tran 0.5u 1.02m 0 0.5u uic
-wrdata startup_slow.dat i(vsup)
+wrdata startup_slow.dat i(vsup) v(outp_i) v(outn_i) v(outp_q) v(outn_q)
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Start-up figure of the bias: settling of the supply current after the supply ramp."""
+"""Start-up figures: settling of the supply current after the supply ramp, and the output common mode."""
 
 from dataclasses import dataclass
 
@@ -66,3 +66,10 @@ def settle_file(path, column, reference, ramp, after):
         return settling(record.time, current, reference, ramp, after)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
+
+
+def final_common_mode(path):
+    """Each channel's output common mode (outp + outn)/2 at the end of the record, V."""
+    record = read_wrdata(path)
+    return {channel: 0.5 * float(record.column(f"v(outp_{channel})")[-1] + record.column(f"v(outn_{channel})")[-1])
+            for channel in "iq"}

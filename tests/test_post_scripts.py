@@ -246,20 +246,40 @@ def test_function_cm_glitch_window_past_the_record_fails(tmp_path, call):
 STARTUP_ARGS = ("--ramp-fast", 1e-6, "--ramp-slow", 1e-3, "--min-current", 1e-4, "--after", 10e-6, "--column", "i(vdd)")
 
 
+STARTUP_NAMES = ["settle_us", "vocm_v", "vocm_v"] * 2
+
+
 def test_startup_prints_both_ramps():
     code, figures, errors = run("post_startup", STARTUP / "working", *STARTUP_ARGS)
     assert code == 0, errors
-    assert [name for name, _ in figures] == ["settle_us", "settle_us"]
+    assert [name for name, _ in figures] == STARTUP_NAMES
     assert figures[0][1] == pytest.approx(3.0, abs=0.05)
-    assert figures[1][1] == 0.0
+    assert figures[3][1] == 0.0
+
+
+def test_startup_common_mode_of_each_channel_and_ramp():
+    code, figures, errors = run("post_startup", STARTUP / "working", *STARTUP_ARGS)
+    assert code == 0, errors
+    common = [value for name, value in figures if name == "vocm_v"]
+    # I above Q after the fast ramp, below it after the slow one
+    expected = [*make_cases.STARTUP_COMMON["fast"], *make_cases.STARTUP_COMMON["slow"]]
+    assert common == pytest.approx(expected, abs=1e-5)
+    assert "startup_slow.dat: output common mode at the end of the record 0.4020 V (I), 0.4970 V (Q)" in errors
 
 
 def test_startup_dead_bias_fails():
     code, figures, errors = run("post_startup", STARTUP / "dead_bias", *STARTUP_ARGS)
     assert code == 0, errors
-    assert [name for name, _ in figures] == ["settle_us", "settle_us"]
-    assert figures[1][1] > 10
+    assert [name for name, _ in figures] == STARTUP_NAMES
+    assert figures[3][1] > 10
+    assert [value for _, value in figures[4:]] == pytest.approx(make_cases.STARTUP_COMMON["dead"], abs=1e-5)
     assert "startup_slow.dat" in errors and "did not reach its operating point" in errors
+
+
+def test_startup_missing_output_column_fails(call):
+    code, figures, errors = call("post_startup", STARTUP / "no_output_column", *STARTUP_ARGS)
+    assert code != 0 and not figures
+    assert "startup_fast.dat: no column v(outn_q)" in errors
 
 
 def test_startup_missing_column_fails(call):

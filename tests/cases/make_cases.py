@@ -227,13 +227,37 @@ def startup_dead(ramp=SLOW_RAMP, after=20e-6):
     return time, -leakage(time, ramp)
 
 
-def write_startup_folder(folder, slow="early", column="i(vdd)", reference=REFERENCE):
+# Output common mode at the end of each record, I and Q, V. A dead bias leaves the outputs high.
+STARTUP_COMMON = {"fast": (0.452, 0.447), "slow": (0.402, 0.497), "dead": (0.95, 0.93)}
+STARTUP_DIFFERENTIAL = 0.02
+OUTPUTS = ("v(outp_i)", "v(outn_i)", "v(outp_q)", "v(outn_q)")
+
+
+def startup_outputs(time, ramp, common):
+    """Outputs that rise with the supply to their common mode, with a differential offset."""
+    columns = []
+    for level in common:
+        settled = level * supply(time, ramp) / VDD
+        offset = STARTUP_DIFFERENTIAL / 2 * settled / level
+        columns += [settled + offset, settled - offset]
+    return columns
+
+
+def write_startup_folder(folder, slow="early", column="i(vdd)", reference=REFERENCE, drop=()):
     folder = Path(folder)
+    kept = [index for index, name in enumerate(OUTPUTS) if name not in drop]
+    outputs = [OUTPUTS[index] for index in kept]
+
     time, current = startup_settling_late()
-    write_wrdata(folder / "startup_fast.dat", ["time", column], [time, current],
+    voltages = startup_outputs(time, FAST_RAMP, STARTUP_COMMON["fast"])
+    write_wrdata(folder / "startup_fast.dat", ["time", column, *outputs],
+                 [time, current, *(voltages[index] for index in kept)],
                  "1 us ramp, enters the band 3 us after the ramp")
+
     time, current = startup_dead() if slow == "dead" else startup_settling_early()
-    write_wrdata(folder / "startup_slow.dat", ["time", column], [time, current],
+    voltages = startup_outputs(time, SLOW_RAMP, STARTUP_COMMON["dead" if slow == "dead" else "slow"])
+    write_wrdata(folder / "startup_slow.dat", ["time", column, *outputs],
+                 [time, current, *(voltages[index] for index in kept)],
                  "1 ms ramp, " + ("bias never starts" if slow == "dead" else "settles before the ramp ends"))
     # An operating point's wrdata has no time scale, ngspice writes the plot's first vector in front
     write_wrdata(folder / "startup_ref.dat", ["vdd", column], [np.array([VDD]), np.array([-reference])],
@@ -322,6 +346,7 @@ def main():
     write_startup_folder(HERE / "startup" / "working")
     write_startup_folder(HERE / "startup" / "dead_bias", slow="dead")
     write_startup_folder(HERE / "startup" / "no_column", column="i(vdd_core)")
+    write_startup_folder(HERE / "startup" / "no_output_column", drop=("v(outn_q)",))
     return 0
 
 
