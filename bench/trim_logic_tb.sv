@@ -29,7 +29,9 @@ module trim_logic_tb;
       .trim(trim)
   );
 
-  always #(PERIOD / 2) clk = ~clk;
+  // The clock stops low while clock_on is 0, as the transmitter stops it after calibrating
+  bit clock_on = 1;
+  always #(PERIOD / 2) clk = clock_on ? ~clk : 1'b0;
 
   // Model of the I/Q pair
   // Each step has its own starting error eps. A shunt G = code x 10 uS across the 100 ohm source
@@ -93,6 +95,9 @@ module trim_logic_tb;
     if (decision_mode != 0) q_high <= fresh;
     else q_high <= (held >= SETTLE - 1) ? fresh : !fresh;
   end
+
+  int clock_edges = 0;
+  always @(posedge clk) clock_edges++;
 
   // Checks
   int checks = 0;
@@ -179,6 +184,8 @@ module trim_logic_tb;
   int codes[5];
   int code;
   string name;
+  bit distinct;
+  int edges_before;
 
   initial begin
     for (int step = 0; step < 5; step++) eps[step] = 0.0;
@@ -289,6 +296,41 @@ module trim_logic_tb;
       set_step(step);
       check($sformatf("step %0d after the restart on another step", step), trim, codes[step]);
     end
+
+    // Clock stopped: trim follows the pins at once, every step and back, and a pattern that is not
+    // a thermometer code. Each step first gets a code of its own.
+    for (int step = 0; step < 5; step++) begin
+      eps[step] = 0.01 * (step - 2) + 0.003;
+      set_step(step);
+      search($sformatf("before the clock stops, step %0d", step), step, code);
+      codes[step] = code;
+    end
+    distinct = 1;
+    for (int step = 1; step < 5; step++)
+      for (int other = 0; other < step; other++) if (codes[step] == codes[other]) distinct = 0;
+    check("before the clock stops: five different codes", distinct, 1);
+    @(negedge clk);
+    clock_on = 0;
+    #(PERIOD);
+    edges_before = clock_edges;
+    for (int step = 0; step < 5; step++) begin
+      for (int pin = 1; pin <= 4; pin++) pins[pin] = (pin <= step);
+      #1;
+      check($sformatf("clock stopped: step %0d up", step), trim, codes[step]);
+      #(3 * PERIOD);
+      check($sformatf("clock stopped: step %0d held", step), trim, codes[step]);
+    end
+    for (int step = 3; step >= 0; step--) begin
+      for (int pin = 1; pin <= 4; pin++) pins[pin] = (pin <= step);
+      #1;
+      check($sformatf("clock stopped: step %0d down", step), trim, codes[step]);
+    end
+    pins = 4'b0110;
+    #1;
+    check("clock stopped: pins 0110 select step 2", trim, codes[2]);
+    check("clock stopped: no clock edge", clock_edges, edges_before);
+    clock_on = 1;
+    set_step(0);
 
     // A start right on a decision edge restarts
     eps[0] = -0.007;

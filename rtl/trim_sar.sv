@@ -1,9 +1,10 @@
-// Gain-trim search logic of IQVGA: it keeps one 6-bit trim code for each of the five gain steps
-// and drives trim[5:0] with the code of the step that the gain pins select (the number of pins high).
+// Gain-trim search logic of IQVGA: it keeps one 6-bit trim code for each of the five gain steps,
+// and trim[5:0] shows at once, without a clock edge, the code of the step that the gain pins select
+// (the number of pins high), the trial code during a search, or 100000 during reset.
 // A pulse on cal_start runs a successive-approximation search for that step from 100000, trying
 // each bit from the MSB down. SETTLE clocks after each trial q_high is sampled, and the bit is kept
-// while Q is still the larger channel. After the LSB the result is stored and cal_done stays high
-// until the next start.
+// while Q is still the larger channel, and after the LSB the result is stored and cal_done stays
+// high until the next start.
 `timescale 1ns / 1ps
 
 module trim_sar #(
@@ -40,7 +41,6 @@ module trim_sar #(
   logic [COUNT_BITS-1:0] count, count_next;
   logic busy, busy_next;
   logic done_next;
-  logic [5:0] trim_next;
 
   always_comb begin
     code_next        = code;
@@ -74,15 +74,19 @@ module trim_sar #(
         end
       end
     end
-
-    // A pin step above four cannot occur, but it keeps the mux free of an out-of-range read.
-    if (busy_next) trim_next = trial_next;
-    else if (pin_step < 3'(STEPS)) trim_next = code_next[pin_step];
-    else trim_next = MID_SCALE;
   end
 
-  // Asynchronous active-low reset. trim is registered so that it reads mid-scale through reset
-  // whatever the pins do.
+  // The transmitter may stop the clock once it has calibrated, so trim follows the pins without
+  // one. rst_n selects mid-scale itself rather than through the five stored codes. The pin mux is
+  // a conditional operator, not an if, so that unknown pins read as unknown in the reset test.
+  // A pin step above four cannot occur, but it keeps the mux free of an out-of-range read.
+  always_comb begin
+    if (!rst_n) trim = MID_SCALE;
+    else if (busy) trim = trial;
+    else trim = (pin_step < 3'(STEPS)) ? code[pin_step] : MID_SCALE;
+  end
+
+  // Asynchronous active-low reset
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       code        <= {STEPS{MID_SCALE}};
@@ -92,7 +96,6 @@ module trim_sar #(
       count       <= COUNT_START;
       busy        <= 1'b0;
       cal_done    <= 1'b0;
-      trim        <= MID_SCALE;
     end else begin
       code        <= code_next;
       trial       <= trial_next;
@@ -101,7 +104,6 @@ module trim_sar #(
       count       <= count_next;
       busy        <= busy_next;
       cal_done    <= done_next;
-      trim        <= trim_next;
     end
   end
 
