@@ -13,10 +13,17 @@ MODEL_RUNS := build/signoff/iqvga.sim.model/spec/model
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-# function bench at tt without mismatch, then the per-code table of its post script
-sim: setup
-	$(SIGNOFF) sim signoff/iqvga.toml function --corner tt --samples 0
-	@grep -A5 '^code ' $(FUNCTION_LOG)
+# Function bench at tt without mismatch, then the tables of its post script. signoff prints each
+# row as met or missed and exits 1 on a miss, so the tables print either way, and the target
+# fails only where the bench left no table, since then it did not run.
+sim: setup layout
+	@mkdir -p build/logs
+	@{ $(SIGNOFF) sim signoff/iqvga.toml function --corner tt --samples 0 2>&1; echo $$? > build/logs/sim.status; } \
+		| tee build/logs/sim.log
+	@grep -q '^code ' $(FUNCTION_LOG) 2>/dev/null || { echo "sim: the function bench left no table"; exit 1; }
+	@echo; grep -v '^[a-z_]* = ' $(FUNCTION_LOG)
+	@echo; echo "Rows of the function bench at tt (signoff exit $$(cat build/logs/sim.status)):"; \
+		grep '^row ' build/logs/sim.log
 
 check: test layout model signoff
 
