@@ -22,8 +22,10 @@ sim: setup layout
 		| tee build/logs/sim.log
 	@grep -q '^code ' $(FUNCTION_LOG) 2>/dev/null || { echo "sim: the function bench left no table"; exit 1; }
 	@echo; grep -v '^[a-z_]* = ' $(FUNCTION_LOG)
-	@echo; echo "Rows of the function bench at tt (signoff exit $$(cat build/logs/sim.status)):"; \
-		grep '^row ' build/logs/sim.log
+	@echo; if grep -q '^row .*\(missed\|not measured\)' build/logs/sim.log; then \
+		echo "Rows of the function bench missed at tt (signoff exit $$(cat build/logs/sim.status)):"; \
+		grep '^row .*\(missed\|not measured\)' build/logs/sim.log; \
+	else echo "Every row of the function bench is met at tt."; fi
 
 check: test layout model signoff
 
