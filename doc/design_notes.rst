@@ -415,9 +415,11 @@ Gain-trim search logic (trim_sar)
 and a trim multiplexer fed straight from the gain pins reads mid-scale even while the pins are
 X. Both were tried as modified copies of the RTL and the reset test counted 0 for each. In
 hardware the first would start a stray search, and the second would follow the pins through
-reset. We therefore reset every register, trim included, and take trim from a register, so it
-reads 100000 through reset whatever the inputs do. The reset test still counts only what the
-outputs show, so a register left out of the reset has to be caught by reading the RTL.
+reset. We therefore reset every register, trim included, and at first took trim from a
+register, so that it read 100000 through reset whatever the inputs did. That register followed
+the pins only while the clock ran, and trim is now combinational (the last entry of this
+section). The reset test still counts only what the outputs show, so a register left out of the
+reset has to be caught by reading the RTL.
 
 **Variable indices into packed arrays in the Icarus benches.** Icarus 13 refuses
 ``trim[run]`` on a packed two-dimensional net and ``unknown[run][index]`` on a packed
@@ -432,6 +434,25 @@ our own script because the port budgets move with the tree, added one hold buffe
 dlygate4sd3) on rst_n. The routed block then holds 0.41 ns of hold slack at the slow corner and
 0.23 ns at the fast one (``signoff sim signoff/iqvga.toml trim_flow --corner tt`` at commit
 22b81e9).
+
+**trim stood still once the clock stopped.** With trim taken from a register, it took the code
+of the selected step only on a clock edge. A transmitter that calibrates the five steps, stops
+the 50 MHz clock (its harmonics fall in the band) and then changes the gain kept the last
+step's code on Q, which the budget puts at 47 to 50 dBc. trim is now a multiplexer without a
+clock: mid-scale while rst_n is low, the trial code while a search runs, and otherwise the
+stored code of the step that the pins select. rst_n selects mid-scale itself, so that reset
+does not rest on the five stored codes being equal. The pin multiplexer is written as a
+conditional operator, because with an ``if`` the X-optimism above returns. A copy of the RTL
+without the rst_n term, written with an ``if``, counted 0 unknown outputs in the reset test.
+Written with the conditional operator, the same copy counts 24 (6 in each run whose inputs are
+X or Z during reset), and the RTL with the rst_n term counts 0. The logic bench now stops the
+clock after a search of every step and walks the pins up, down and through 0110. The
+registered RTL fails 13 of its checks, and the present RTL passes all 406 (``signoff sim
+signoff/iqvga.toml trim_logic``, commit ccce78b). Through the stock flow the block is 303 cells
+and 3194 um2 (was 345 and 3433), with no violation. Its worst setup path is now the
+combinational one from a pin to trim, with 6.014 ns of slack at the slow corner (was 9.885 ns
+on a register path), and the hold slack is 0.212 ns at the fast corner (was 0.232 ns), from
+``signoff sim signoff/iqvga.toml trim_flow`` at commit ccce78b.
 
 The channel model: no Laplace filters in OpenVAF
 ------------------------------------------------
@@ -583,3 +604,129 @@ lower, and the slow hot tails run out of headroom at the 0 dB swing. The next wo
 ff at 95 C and 1.62 V with low passives (-44.78 dBc). It is not mended and stands in
 ``signoff/pending``. A wider tail (lower VDSAT) or a bias that tracks the resistors less would
 restore the margin.
+
+Gain change lifted the output common mode
+-----------------------------------------
+
+At each pin edge the pin buffer drove the midpoint switches' gates in about half a nanosecond,
+and their gate charge entered the pair sources faster than the common-mode loop could follow.
+In the function bench the output common mode rose for about 2 ns at each of the four edges, by
+38, 42, 60 and 86 mV at tt, up to 65 mV at ss_hot and up to 107 mV at ff_cold. The second gain
+plan's switches, 2.6 times wider, would lift it further.
+
+The pin buffer now drives each gate line from an inverter through 10 kohm of res_high_po into
+a 1 pF MIM capacitor, an RC of about 12 ns at tt, so that the charge arrives over tens of
+nanoseconds. The MIM carries most of the line's capacitance (today's switches and wiring are
+0.17 to 0.27 pF a line), so a gate load three times today's slows the edge by about 1.3 and
+not 3. The driver's on-resistance (0.2 to 0.46 kohm) stays under 5 % of the resistor, so the
+edge follows the passives' corners more than the MOS corner. ``bench/pin_edges.spice`` drives
+the buffer alone into each line's switches, at today's width and at three times it, with the
+array's extracted wiring (``signoff sim signoff/iqvga.toml pin_edges --corner C``, commit
+93ad944):
+
+=========  =========================  =========================  ===========================
+Corner     10 to 90 % edges, today's  10 to 90 % edges, three    Pin edge to within 1 % of
+           load (ns)                  times the load (ns)        the rail, three times (ns)
+=========  =========================  =========================  ===========================
+tt         24.7 to 27.2               30.4 to 37.3               63.6 to 80.0
+ss_cold    29.8 to 32.6               35.8 to 43.1               75.3 to 93.1
+ss_hot     32.1 to 34.8               38.6 to 46.1               80.9 to 99.1
+ff_cold    18.6 to 20.8               23.4 to 29.6               49.0 to 63.3
+ff_hot     20.0 to 22.3               25.2 to 31.6               52.7 to 67.5
+=========  =========================  =========================  ===========================
+
+Every edge ends within 0.13 mV of its rail. As the driver switches, its input edge couples
+through its own gate-drain capacitance and steps the line the wrong way by at most 0.41 mV
+(ss_cold) before the edge proper.
+
+The function bench's post script now prints ``cm_glitch_mv``, the largest excursion of either
+channel's output common mode within 100 ns of each pin edge, against its mean over the tone
+period before the edge, and the project's row gain_change_cm holds it to 20 mV. The figure
+includes the ripple that the common mode carries at twice the tone, 1 to 2.4 mV peak to peak
+at the top codes. With the new buffer the worst edge reads 3.96 mV at tt, 6.65 mV at ss_cold,
+5.02 mV at ss_hot, 5.52 mV at ff_cold and 4.98 mV at ff_hot, against 85.7 mV at tt, 64.7 mV at
+ss_hot and 106.8 mV at ff_cold before (``signoff sim signoff/iqvga.toml function --corner C
+--samples 0``, commits d325767 with the new post script, 93ad944 and 02d8b8c; ff_cold with the
+replica diode of the next entry changed in a scratch copy). The static figures did not move:
+at tt the largest changes are 0.0024 dB of image rejection (at 75 dBc) and 0.015 mV of load
+margin. The gate load three times today's was run only in ``bench/pin_edges.spice``, not in
+the whole circuit.
+
+The replica's well diode stalls the function bench at ff_cold
+-------------------------------------------------------------
+
+With the slow gate edges and the shorter record, the function bench at ff_cold stopped
+advancing at the second pin edge (2.4 us). ngspice took steps of 14, 29 and 57 ps in a repeating
+pattern and advanced about 0.25 ns a second, and the run was stopped after 9.5 CPU-minutes at
+about 2.41 us of its 3.9 us, where a whole run takes 2 to 3 minutes at the other corners. Every
+node that alternated from one step to the next sat in the bias cell's vcmref branch: the
+replica follower's p-well tap and body nodes, the divider nodes beside the tap, and vcmref,
+each by about 1.5 mV peak to peak. The replica's p-well to deep n-well junction is the kit's
+regular pw2dn diode, whose series resistance scales with the instance area down to picohms
+(entry "Power-up transients stalled ngspice"). It was kept there because that junction never
+forward-biases, but the ill-conditioned node also makes the transient's state unreliable. With
+that one diode replaced by the noresistor model (area 47.5, pj 29) in a scratch copy, the same
+deck ran to 2.47 us in 97 s instead of 364 s, and the whole function run at ff_cold took 2.2
+minutes.
+
+The same diode leaves the output common mode of a transient several mV away from the operating
+point, by an amount that depends on the history of the run. Output common mode of I, code 0000,
+no tones in the operating point and the startup bench (``signoff sim`` with a scratch operating
+point deck, the startup bench and the function bench, each at its corner):
+
+=========  ==========  =========================  ==========  ===============================
+Corner     Diode       Operating point (V)        Startup,    Function bench, code 0000 (V)
+                                                  1 us and
+                                                  1 ms (V)
+=========  ==========  =========================  ==========  ===============================
+ss_cold    regular     0.3976                     0.4045,     0.4131
+                                                  0.3981
+ss_cold    noresistor  0.4066                     0.4066,     not run
+                                                  0.4066
+ff_cold    regular     0.5056                     not run     0.4931
+ff_cold    noresistor  0.5016                     not run     0.5016
+=========  ==========  =========================  ==========  ===============================
+
+With the noresistor diode both ramps and the function bench agree with the operating point.
+The bias cell is being redrawn at the same time, so the diode is not changed here. Until it
+is, the function bench at ff_cold does not finish in the time a run is given, and its ff_cold
+figures for this change come from the scratch copy.
+
+The function bench's record
+---------------------------
+
+The function bench was 57 % of CI's CPU time. Its outputs settle by 1.4 us after power-up
+(ss_cold, 0.4 us after the supply ramp) and within 0.1 us of each pin edge with the slow gate
+edges (per-period gains within 0.0001 dB), so the pins now step every 0.5 us from 1.9 us and
+the record ends at 3.9 us instead of 7.2 us. The post script skips 1.6 us after power-up and
+0.2 us after each edge, which leaves five whole tone periods in every code and the 100 ns
+window of the common-mode figure after each edge. The time step stays at 0.5 ns. One run at tt
+took 298 CPU-seconds before and 173 after (``time signoff sim signoff/iqvga.toml function
+--corner tt --samples 0``, commits d325767 and 02d8b8c, on this machine while other work ran).
+Against the same circuit with the 7.2 us record, no figure moved in its sixth digit at tt,
+ss_cold and ff_cold (the last with the noresistor diode of the entry above). At ss_hot, against
+d325767, the largest changes are 0.0045 dB of image rejection (at 74.8 dBc) and 0.012 mV of
+margin.
+
+The README's first command on a fresh clone
+-------------------------------------------
+
+``make sim`` on a fresh clone with an empty HOME stopped because build/gds/gain_array.gds was
+missing, since the target did not build the layout. With the layout built it ran 4 minutes and
+then exited 1 without the table, because signoff exits 1 when a row misses (function_step at
+tt) and make stopped before the grep. The target now depends on ``layout``, keeps signoff's
+exit status, prints signoff's own lines, then the post script's tables and the rows with
+signoff's exit status, and fails only where the bench left no table. The function bench needs
+no model, so the target does not build one.
+
+Output common mode after the supply ramps
+-----------------------------------------
+
+The startup row read only the supply current, most of which the tails and sinks set from vbn
+and vbf, so a common-mode loop left railed after a ramp would have passed. The startup bench
+now writes each channel's outputs with the current, and the post script prints each channel's
+output common mode at the end of the 1 us and of the 1 ms ramp record, which the project's
+row startup_cm holds to 0.3 to 0.7 V. It reads 0.4045 and 0.3981 V at ss_cold and 0.4947 and
+0.4901 V at ff_hot (``signoff sim signoff/iqvga.toml startup --corner C --samples 0``, commit
+bc654d9), the same in I and Q. The two ramps end 5 to 6 mV apart, which the replica's well
+diode explains (entry above).

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete failing cases through it by hand. A second review of the plan added one case on the
 start-up figure (S1 below). A later review of the drawn gain array and the gain trim added T1 to
-T5. The table keeps each finding, the fix that went into the design, and the test or run that
+T5. The review of the built circuit added F1 to F8 and G1 to G4, of which F3 to F6 are repaired
+and listed here. The table keeps each finding, the fix that went into the design, and the test or run that
 covers it, with its result. Results are from ``signoff run signoff/iqvga.toml`` on the
 schematic (five corners, 30 mismatch samples for the irr row), from ``sizing/size.py``,
 ``sizing/follower_ac.py`` and ``sizing/trim_switch.py``, from ``signoff sim`` of single benches,
@@ -168,3 +169,47 @@ and from ``pytest``, as named in each row.
        sign-off run of commit 9f271c3, so its 50 runs (30 at tt, 5 at each other corner) add
        about 42 CPU-minutes to CI. The whole sign-off run used 245 CPU-minutes, of which the
        function bench's 30 transients took 137.
+   * - F3
+     - trim_sar registers trim[5:0], which takes the selected step's code only on a clock edge.
+       A transmitter that stops the calibration clock and then changes the gain keeps the last
+       step's code on Q (47 to 50 dBc by the budget).
+     - medium
+     - trim is combinational: mid-scale while rst_n is low, the trial code during a search, and
+       otherwise the stored code of the step that the pins select.
+     - The logic bench stops the clock and walks the pins through every step: 406 checks, 0
+       failures (the registered RTL fails 13 of them). The reset test counts 0 unknown outputs,
+       and 24 on a copy without the reset term. The stock flow gives 0 violations, 6.014 ns of
+       setup slack (slow) and 0.212 ns of hold slack (fast). ``signoff sim
+       signoff/iqvga.toml trim_logic``, ``trim_reset`` and ``trim_flow`` at commit ccce78b.
+   * - F4
+     - At each pin edge the midpoint switches' gate charge lifts the output common mode by 38
+       to 85 mV for about 2 ns (tt), up to 107 mV at ff_cold.
+     - medium
+     - The pin buffer drives each gate line through 10 kohm of res_high_po into a 1 pF MIM
+       capacitor: 10 to 90 % edges of 19 to 35 ns with today's gate load and 23 to 46 ns with
+       three times it, every corner.
+     - The function bench's cm_glitch_mv, held to 20 mV by the project's row gain_change_cm:
+       3.96 mV at tt, 6.65 mV at ss_cold, 5.02 mV at ss_hot and 4.98 mV at ff_hot (``signoff
+       sim signoff/iqvga.toml function --corner C --samples 0``, commits 02d8b8c and 93ad944).
+       At ff_cold the run stalls on the bias replica's well diode (design notes), and reads
+       5.52 mV with that diode on the noresistor model in a scratch copy. With the schematic
+       array's switches 2.6 times wider (scratch copy, ``--schematic``) it reads 7.32, 4.45
+       and 8.23 mV at tt, ss_cold and ff_hot.
+   * - F5
+     - ``make sim`` on a fresh clone with an empty HOME stops for the missing layout, and
+       after it exits 1 on the missed function_step row before its table prints.
+     - medium
+     - The target builds the layout, prints signoff's lines and the post script's tables
+       whatever the rows, then the rows missed, and fails only where no table was left.
+     - ``git clone /work/wt_repairs /tmp/fresh_repairs && cd /tmp/fresh_repairs &&
+       HOME=$(mktemp -d) make sim`` at commit a2e8e12 printed the tables and the rows
+       (function_step missed at 3.649 dB) in 2 min 39 s.
+   * - F6
+     - The startup row reads only the supply current, so a common-mode loop left railed after
+       a ramp would pass.
+     - low
+     - The startup bench prints each channel's output common mode at the end of both ramp
+       records, held to 0.3 to 0.7 V by the project's row startup_cm.
+     - 0.4045 and 0.3981 V at ss_cold, 0.4947 and 0.4901 V at ff_hot after the 1 us and 1 ms
+       ramps (``signoff sim signoff/iqvga.toml startup --corner C --samples 0``, commit
+       bc654d9). ``tests/test_post_scripts.py`` checks the figure on known records.
