@@ -666,8 +666,9 @@ regular pw2dn diode, whose series resistance scales with the instance area down 
 (entry "Power-up transients stalled ngspice"). It was kept there because that junction never
 forward-biases, but the ill-conditioned node also makes the transient's state unreliable. With
 that one diode replaced by the noresistor model (area 47.5, pj 29) in a scratch copy, the same
-deck ran to 2.47 us in 97 s instead of 364 s, and the whole function run at ff_cold took 2.2
-minutes.
+deck ran to 2.47 us in 97 s instead of 364 s, the whole function run at ff_cold took 2.2
+minutes, and its five mismatch samples ran in about the same time each (worst common-mode
+excursion 5.66 mV, worst image rejection 49.8 dBc).
 
 The same diode leaves the output common mode of a transient several mV away from the operating
 point, by an amount that depends on the history of the run. Output common mode of I, code 0000,
@@ -717,7 +718,9 @@ then exited 1 without the table, because signoff exits 1 when a row misses (func
 tt) and make stopped before the grep. The target now depends on ``layout``, keeps signoff's
 exit status, prints signoff's own lines, then the post script's tables and the rows with
 signoff's exit status, and fails only where the bench left no table. The function bench needs
-no model, so the target does not build one.
+no model, so the target does not build one. On a fresh clone of commit c1f7470 with an empty
+HOME, ``make sim`` drew the layout, printed the per-code table and the common-mode table, then
+the one row missed (function_step, 3.649 dB at tt), and exited 0 after 2 min 20 s.
 
 Output common mode after the supply ramps
 -----------------------------------------

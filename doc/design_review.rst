@@ -202,8 +202,8 @@ and from ``pytest``, as named in each row.
      - The target builds the layout, prints signoff's lines and the post script's tables
        whatever the rows, then the rows missed, and fails only where no table was left.
      - ``git clone /work/wt_repairs /tmp/fresh_repairs && cd /tmp/fresh_repairs &&
-       HOME=$(mktemp -d) make sim`` at commit a2e8e12 printed the tables and the rows
-       (function_step missed at 3.649 dB) in 2 min 39 s.
+       HOME=$(mktemp -d) make sim`` at commit c1f7470 drew the layout, printed the tables and
+       then the missed row (function_step, 3.649 dB at tt), and exited 0 after 2 min 20 s.
    * - F6
      - The startup row reads only the supply current, so a common-mode loop left railed after
        a ramp would pass.
