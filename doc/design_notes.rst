@@ -776,10 +776,8 @@ ff_cold    regular     0.5056                     not run     0.4931
 ff_cold    noresistor  0.5016                     not run     0.5016
 =========  ==========  =========================  ==========  ===============================
 
-With the noresistor diode both ramps and the function bench agree with the operating point.
-The bias cell is being redrawn at the same time, so the diode is not changed here. Until it
-is, the function bench at ff_cold does not finish in the time a run is given, and its ff_cold
-figures for this change come from the scratch copy.
+With the noresistor diode both ramps and the function bench agree with the operating point, so
+``netlist/bias.spice`` now uses it for the replica's well, as the followers already did.
 
 The function bench's record
 ---------------------------

@@ -58,7 +58,9 @@ xrdb4 db3 vss vss sky130_fd_pr__res_high_po w=2 l=11.1
 xmp6 vcmref pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9
 xmrep vcmref vcmref tap tap sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.35 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * p-well to deep n-well of the replica's own well
-xdrep tap vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=47.5 perim=29
+* The noresistor model, as in the followers: the regular pw2dn's picohm series resistance left
+* the tap node ill-conditioned, which stalled transients at ff_cold.
+xdrep tap vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=47.5 pj=29
 
 * Take the replica current back out of the tap so the divider carries none of it.
 xmsk tap vbo vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
