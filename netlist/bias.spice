@@ -60,7 +60,7 @@ xmrep vcmref vcmref tap tap sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.35 nf=1 ad=2.1
 * p-well to deep n-well of the replica's own well
 * The noresistor model, as in the followers: the regular pw2dn's picohm series resistance left
 * the tap node ill-conditioned, which stalled transients at ff_cold.
-xdrep tap vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=47.5 pj=29
+dwrep tap vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=47.5 pj=29
 
 * Take the replica current back out of the tap so the divider carries none of it.
 xmsk tap vbo vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
