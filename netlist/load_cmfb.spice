@@ -18,11 +18,14 @@ xmcp dp ctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=0.75 nf=6 ad=10.88 as=14.
 xmcn dn ctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=0.75 nf=6 ad=10.88 as=14.5 pd=76.74 ps=102.3
 
 * five-transistor OTA, cm on the diode side
+* Its offset moves the core output's common mode, and with it the gain and the core pole, so it
+* was the largest random I/Q error at ss_hot. The devices are sized for area (offset), at the
+* W/L that keeps the loop's gm.
 xmot tail vbo vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xmo1 mir cm tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo2 ctl vcmref tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo3 mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-xmo4 ctl mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xmo1 mir cm tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo2 ctl vcmref tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo3 mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xmo4 ctl mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * loop compensation at the OTA output
 * The long load raises the loop gain while the core output's common-mode pole falls, so the
