@@ -38,7 +38,7 @@ rtrim5 ptrim5 trim5 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 3.9u 0 0.5n uic
+tran 1n 3.9u 0 1n uic
 
 * headroom of the loads and of the tail and follower sinks
 * Once the array is extracted, signoff renames a path that starts at xarray (xcore_i.sp becomes

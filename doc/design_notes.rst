@@ -553,6 +553,16 @@ not converged and the bench keeps 0.5 ns. These three figures are from ``signoff
 signoff/iqvga.toml function --corner tt --samples 0`` with each step, and an operating-point
 deck run the same way, on 2026-12-20.
 
+That offset came from the bias replica's well diode, not from the step (entry "The replica's well
+diode stalls the function bench at ff_cold"). With that diode on the noresistor model and the
+second gain plan's circuit, a 1 ns step against 0.5 ns (``signoff sim`` of the function bench at
+tt, ss_cold, ss_hot and ff_hot, commit 4440ac8 and a scratch copy of its deck) moves the gains and
+steps by at most 0.0004 dB, the output common mode by at most 7 uV, the headroom margins by at
+most 0.15 mV and the common-mode excursion at the pin edges by at most 0.15 mV. Image rejection
+moves by up to 1.5 dB only where it reads above 75 dBc, and the worst nominal figure by 0.02 dB
+(73.19 against 73.17 dBc at ss_hot). The bench now steps at 1 ns, which takes about 1.5 instead
+of 2.5 CPU-minutes a run.
+
 The channel model: a free pole on the schematic
 -----------------------------------------------
 
@@ -819,3 +829,70 @@ row startup_cm holds to 0.3 to 0.7 V. It reads 0.4045 and 0.3981 V at ss_cold an
 0.4901 V at ff_hot (``signoff sim signoff/iqvga.toml startup --corner C --samples 0``, commit
 bc654d9), the same in I and Q. The two ramps end 5 to 6 mV apart, which the replica's well
 diode explains (entry above).
+
+The second plan: the kit's bins for narrow midpoint switches
+------------------------------------------------------------
+
+The first netlist of the second plan drew each string's switch as one multi-finger device,
+w = 18/k um in 1.5 um fingers. ``sizing/size.py``, whose decks run without ``ng_nomodcheck``,
+stopped on the +12 dB segment's k = 3 string (w = 6, nf = 4): BSIM4's parameter check gave "u0 at
+current temperature is not positive" for ``nshort_model.16``, the kit's nfet_01v8 bin for L of
+0.15 to 0.18 um and W of 5 to 7 um. signoff's own ``.spiceinit`` sets ``ng_nomodcheck``, so the
+benches had run that device without a word. A scan of one device at VDS = 50 mV and VGS = 1.3 V
+showed the bin at tt and at both ff corners, and other widths of 4 to 7 um with several fingers
+far off their neighbours (6.75 um in three fingers gave 0.031 mS/um at tt against 0.89 mS/um at
+7.5 um). Single-finger devices of 1 to 3.5 um, as the extraction gives every drawn finger, lie on
+a smooth curve at every corner. Each switch is now 12/k copies (``m``) of one 1.5 um finger, so
+the schematic simulates the devices that are drawn, and Ron/R is the same in every string (5.5 %
+at tt, 3.4 % at ff_cold, 9.2 % at ss_hot).
+
+The second plan: steps over the band with the drawn array
+---------------------------------------------------------
+
+The first cut of the second plan, with one pole switched in at the 0 dB code (8 by 8 um MIM at
+each core output), held every code within 0.36 dB from 1 to 200 MHz on the schematic. With the
+array drawn again the pair sources carry 300 to 310 fF of wiring each and the core outputs 95 fF,
+and the ac bench with the extracted array (commit f2226f8) read a rise of 0.55 dB from 10 to
+200 MHz at the 0 dB code and 0.17 dB at +3 dB at ss_hot, while the top codes fell by 0.5 dB. The
+second step then spanned 2.49 to 2.92 dB over the band, below the step_band row's 2.5 dB. Two
+switched capacitors now sit at each core output: 10 by 10 um switched by g1 and 7 by 7 um switched
+by g2, so the 0 dB code carries both and the +3 dB code the smaller one. Every code then falls
+from 10 to 200 MHz, by 0.12 to 0.52 dB, and the steps stay within 2.77 to 3.19 dB over the band
+at every corner (commit 6bcc0e1, ``signoff sim signoff/iqvga.toml ac`` at the five corners).
+A third capacitor for the +6 dB code was not needed, since that code falls with the top codes.
+
+The second plan: CMFB margin with the longer load
+-------------------------------------------------
+
+With the load at L = 0.75 um and the first circuit's CMFB amplifier (2/1 um inputs, 3.2 pF at its
+output) the cmfb bench gave 41.8 to 55.5 degrees of phase margin on the schematic, as the design
+review foresaw (G1). A capacitor of 6.3 pF with one 0.51 kohm array unit in series, and a
+controlled share of 30 % of the load instead of 40 %, gave 87 to 95 degrees, but the crossover
+then sat at 0.53 to 0.61 of the core output's common-mode pole, against the plan's third. The
+amplifier's inputs went to 1/2 um, and once the switched poles loaded the core outputs at the low
+codes the ratio rose again to 0.42 at ss_cold, so the capacitor is now 8.8 pF. With the amplifier
+sized for offset (next entry) ``sizing/size.py`` puts the crossover at 0.29 of that pole at
+ss_cold, and the cmfb bench reads 72.4 to 84.4 degrees with the array extracted.
+
+The second plan: the CMFB amplifier's offset
+--------------------------------------------
+
+The longer load halved the random amplitude error at ss_hot but left the phase error. The split
+on the second plan's circuit (``make error-split CORNER=ss_hot``, commit 83fa0f5, 30 samples) gave
+0.035 to 0.046 dB and 0.10 to 0.18 deg in all, and the load and CMFB cell alone as much again.
+Split further (``--load-detail``, commit e4e5556) the CMFB amplifier gave 0.027 to 0.036 dB and 0.08
+to 0.14 deg, and the load transistors 0.0006 dB. Its offset moves the core output's common mode,
+which moves both the gain and the core pole, most at the 0 dB code, where the switched capacitors
+put that pole near 310 MHz at ss_hot. The amplifier is now sized for area at nearly the same gm:
+inputs of 2/5 um (from 1/2 um) and a mirror of 12/2 um (from 12/0.5 um). The same split (commit
+4440ac8) then gives 0.020 to 0.023 dB and 0.037 to 0.066 deg in all, the amplifier 0.016 to 0.019 dB
+and 0.030 to 0.055 deg.
+
+The second plan: gain change with the wider switches
+----------------------------------------------------
+
+The degeneration's switches of the second plan have 232 fingers of 1.5 um for both channels, and
+the switched poles add a pfet on each of g1 and g2. On the 10 kohm gate edge the function bench
+read a common-mode excursion of 16.0 mV at ff_hot, at the edge of t4 (commit 0b64bbf), against
+the gain_change_cm row's 20 mV. The edge's resistor is now 20 kohm (tau about 24 ns at tt), and
+the excursion is 9.5 mV at ff_hot and 5.8 mV at ss_cold (commit e4e5556).
