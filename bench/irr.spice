@@ -6,16 +6,19 @@ vsup vdd 0 {vdd}
 
 .control
 set num_threads=1
+
+* Q lags I by 90 degrees, as in use, so that coupling between the channels is seen
+alter vs_qp acphase = -90
+alter vs_qn acphase = -90
+
+* Each code sets its pin source with alter, since a reset reloads the whole circuit (a quarter
+* of the run with the array extracted).
+let supply = @vsup[dc]
 foreach code 0 1 2 3 4
   * thermometer code: one more pin high at each step
   if $code > 0
-    alterparam c$code=1
+    alter vt$code dc = $&supply
   end
-  reset
-
-  * Q lags I by 90 degrees, as in use, so that coupling between the channels is seen
-  alter vs_qp acphase = -90
-  alter vs_qn acphase = -90
   ac lin 1 100e6 100e6
 
   * gains referred to the sources behind the 50 ohm resistors

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from measure import MeasureError
+from measure.model_bench import SPICEINIT
 
 ROOT = Path(__file__).resolve().parent.parent
 RIG = ("bench/rig.spice", "bench/pins.spice")
@@ -280,6 +281,8 @@ def main(argv=None):
         deck.write_text(compose_deck(title, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), extra))
         program = compile_replay(folder)
 
+        # signoff's own decks run with these settings; without them the run takes five times as long
+        (folder / ".spiceinit").write_text(SPICEINIT)
         session = Session(deck, folder, folder / "ngspice.log")
         try:
             bench = Bench(session, vdd)
