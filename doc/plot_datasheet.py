@@ -72,6 +72,36 @@ def plot_gain(spec, out):
     save(figure, out / "datasheet_gain.png")
 
 
+# each 3 dB step over the band, every corner, transistors with the array extracted
+
+BAND = (1e6, 200e6)
+
+
+def plot_steps(spec, out):
+    figure, grid = plt.subplots(2, 2, figsize=(7.2, 5.0), sharex=True, sharey=True)
+    for step, axes in zip(range(1, len(CODES)), grid.flat):
+        for colour, corner in zip(("C0", "C1", "C2", "C3", "C4"), CORNERS):
+            lower = read_wrdata(spec / "ac" / corner / f"ac_c{step - 1}.dat", scale="frequency")
+            upper = read_wrdata(spec / "ac" / corner / f"ac_c{step}.dat", scale="frequency")
+            frequency = upper.column("frequency")
+            inside = (frequency >= BAND[0]) & (frequency <= BAND[1] * 1.05)
+            for channel, style in (("i", "-"), ("q", ":")):
+                value = upper.column(f"h_{channel}") - lower.column(f"h_{channel}")
+                axes.semilogx(frequency[inside], value[inside], style, color=colour, linewidth=1.0,
+                              label=corner if channel == "i" else None)
+        for limit in (2.5, 3.5):
+            axes.axhline(limit, color="black", linewidth=0.8, linestyle="--")
+        axes.set_title(f"+{3 * step - 3} to +{3 * step} dB", fontsize=8)
+        axes.set_ylim(2.3, 3.7)
+        axes.grid(True, which="both", linewidth=0.3)
+    for axes in grid[1]:
+        axes.set_xlabel("frequency (Hz)")
+    for axes in grid[:, 0]:
+        axes.set_ylabel("step (dB)")
+    grid[0, 0].legend(fontsize=6, loc="lower left", ncol=2)
+    save(figure, out / "datasheet_steps.png")
+
+
 # image rejection against frequency, model, tt
 
 def plot_model_irr(record, out):
@@ -179,12 +209,13 @@ def print_budget(spec):
 
 # output common mode at power-up, from the function bench's nominal runs
 
-POWER_UP_END = 3e-6
+# the function bench's first pin edge is at 1.9 us
+POWER_UP_END = 1.85e-6
 SETTLED_V = 0.01
 
 
 def print_power_up(spec):
-    print("corner    channel  peak V  at us  trough after peak V  at us  within 10 mV of 3 us value from us")
+    print("corner    channel  peak V  at us  trough after peak V  at us  within 10 mV of 1.85 us value from us")
     for corner in CORNERS:
         record = read_wrdata(spec / "function" / corner / "function.dat")
         time = record.time
@@ -216,6 +247,7 @@ def main(argv=None):
             print_power_up(spec)
             return 0
         plot_gain(spec, out)
+        plot_steps(spec, out)
         plot_model_irr(ROOT / args.model_record, out)
         plot_trim(spec, out)
         plot_hd3(spec, out)
