@@ -755,6 +755,24 @@ def print_solution(design, terms, channel):
           + ", ".join(f"{value:.2f}" for value in simulated) + " dB")
 
 
+def print_straps(design, all_terms):
+    """Effective series resistance that the drawn straps add to each pair source at +12 dB."""
+    sys.path.insert(0, str(kit.ROOT))
+    from layout import gain_array  # noqa: E402
+
+    networks = gain_array.Layout().networks
+    print("\nStraps of the drawn array: effective series resistance of each source at +12 dB, "
+          "from layout/gain_array.py's network")
+    print(f"{'net':6s} {'I (ohm)':>8s} {'Q (ohm)':>8s} {'I-Q':>8s} " + " ".join(
+        f"{'% of R_S4/2, ' + corner:>18s}" for corner in all_terms))
+    for net in gain_array.CRITICAL:
+        values = [networks[f"{net}_{channel}"].resistance() for channel in "iq"]
+        shares = [100 * max(values) / half_degeneration(terms, design.active(CODES - 1))
+                  for terms in all_terms.values()]
+        print(f"{net:6s} {values[0]:8.4f} {values[1]:8.4f} {values[0] - values[1]:8.4f} "
+              + " ".join(f"{share:18.3f}" for share in shares))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--extracted", type=Path, default=EXTRACTED,
@@ -791,6 +809,11 @@ def main():
         print(f"FAIL: {error}", file=sys.stderr)
         return 1
     print_plan(design, all_terms, channels)
+    try:
+        print_straps(design, all_terms)
+    except (KeyError, ValueError) as error:
+        print(f"FAIL: {error}", file=sys.stderr)
+        return 1
     if "tt" in all_terms:
         print_solution(design, all_terms["tt"], channels["tt"])
 
