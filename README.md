@@ -9,19 +9,26 @@ from the transmitter's loopback, trims Q's gain against I's at each step.
 
 Each channel is an nfet_01v8_lvt differential pair with split tails and a res_high_po
 degeneration array across its sources. The array has five segments (S0 always on, S1 to S4
-switched by the pins), each a set of parallel strings of two equal halves with an NMOS switch at
-the string's midpoint, which is a virtual ground. Every switch is sized so that Ron/R is the same
-in every string, so the steps hold whatever Ron does. Every gain-setting resistor is built from
-one 2 kohm res_high_po unit. The load is a pfet_01v8_lvt pair with R_L across it, whose centre tap feeds a
-five-transistor CMFB amplifier. Body-tied lvt source followers in their own p-wells drive the
+switched by the pins). Each segment is a set of parallel strings, and each string is a leg of one
+to four units, an NMOS switch at the string's midpoint (a virtual ground) and a second leg. A
+string of k units a side has 12/k switch fingers of one 1.5 um device, so Ron/R is the same in
+every string and the steps hold whatever Ron does. Every gain-setting resistor is built from one
+0.51 kohm unit (4 by 5 um). The degeneration's loop gain gm times R_S/2 runs from about 7 at 0 dB
+to 1 at +12 dB, and the segments are solved at 10 MHz, so the gain rests on resistor ratios over
+the whole band. The load is a pfet_01v8_lvt pair at L = 0.75 um with R_L across it, and its own
+output resistance is 6.7 to 9.9 times R_L/2. R_L's centre tap feeds a five-transistor CMFB
+amplifier, sized for offset, since its offset was the largest random I/Q error. Two MIM
+capacitors at each core output, switched in at the 0 dB and +3 dB codes, hold the low codes as
+flat as the high ones over the band. Body-tied lvt source followers in their own p-wells drive the
 mixer. One constant-gm bias on the pair's own device type serves both channels, and the output
-common-mode reference is vdd/4 plus the VGS of a replica follower. Each input carries a
-trim_dac, six binary-weighted res_high_po strings across the pins with pfet_01v8_lvt switches at
-their midpoints. I's is held at mid-scale and Q's takes trim[5:0].
+common-mode reference is vdd/4 plus the VGS of a replica follower. The pin buffer ramps the
+switch gates over 40 to 90 ns, so a gain change barely moves the output common mode. Each input
+carries a trim_dac, six binary-weighted res_high_po strings across the pins with pfet_01v8_lvt
+switches at their midpoints. I's is held at mid-scale and Q's takes trim[5:0].
 
 ```
  trim[5:0] (from trim_sar) --> trim_dac (Q); trim_dac (I) held at 100000, each across its channel's inputs
- t1..t4 --> pin_buffer --> g1..g4 (both channels)
+ t1..t4 --> pin_buffer (RC gate edges) --> g1..g4 (both channels; g1, g2 also to the switched poles in load_cmfb)
                               |
  inp_i/inn_i --> +------- gain_array -------+ dp_i/dn_i, cm_i --> load_cmfb (I) --> follower (I) --> outp_i/outn_i
  inp_q/inn_q --> | I core | Q core, one array| dp_q/dn_q, cm_q --> load_cmfb (Q) --> follower (Q) --> outp_q/outn_q
@@ -91,9 +98,13 @@ tt.
 
 `rtl/trim_sar.sv` keeps one code for each gain step, selected by the number of gain pins high,
 and runs a six-step successive-approximation search from 100000 on `cal_start`, sampling
-`q_high` after a settling count of 8 clocks at each bit. Its benches are Icarus testbenches:
-`bench/trim_logic_tb.sv` checks it around a model of the I/Q pair (359 checks), and
-`bench/trim_reset_tb.sv` counts outputs left unknown after reset. `flow/run_flow.py` (`make
+`q_high` after a settling count of 8 clocks at each bit. trim[5:0] follows the gain pins at once,
+without a clock edge, so the transmitter may stop the calibration clock. It reads 100000 while
+rst_n is low and shows the trial code during a search. Only the five thermometer codes are
+calibrated: a code that is not a thermometer code (t1 and t3 high, say) gets the code stored for
+the step with as many pins high. Its benches are Icarus testbenches: `bench/trim_logic_tb.sv`
+checks it around a model of the I/Q pair, with the clock stopped while the pins move (406
+checks), and `bench/trim_reset_tb.sv` counts outputs left unknown after reset. `flow/run_flow.py` (`make
 flow`) takes it through the stock OpenROAD flow on sky130_fd_sc_hd with the slow and fast
 corners and prints its violations and slack.
 
