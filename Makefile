@@ -101,7 +101,9 @@ signoff: setup layout model
 	done; \
 	exit $$status
 
-sizing: setup
+# the gain plan reads the extracted array's wiring
+sizing: setup layout
+	$(SIGNOFF) extract signoff/gain_array.toml gain_array
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/res_unit.py
 	$(PYTHON) sizing/follower_ac.py

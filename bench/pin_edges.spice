@@ -1,4 +1,4 @@
-pin_edges: switch-gate edges of the pin buffer into today's gate load and three times it
+pin_edges: switch-gate edges of the pin buffer into its gate load and three times it
 vsup vdd 0 {vdd}
 
 * all four pins rise at 100 ns and fall at 500 ns, through 1 kohm with 0.5 ns edges
@@ -9,18 +9,21 @@ rt3 pt t3 1k
 rt4 pt t4 1k
 xdut t1 t2 t3 t4 g1 g2 g3 g4 vdd 0 pin_buffer
 
-* Each line's load: the midpoint switches of both channels (gain_array, today's widths times
-* load) with their midpoints at 0.35 V, and the wiring that the array's extraction puts on it.
+* Each line's load: the midpoint switches of both channels (1.5 um fingers of gain_array, load
+* times their count) with their midpoints at 0.35 V, the switched poles' pfets of load_cmfb on g1
+* and g2, and the wiring that the array's extraction puts on each line.
 .param load=1
 vmid mid 0 0.35
-xs1 mid g1 mid 0 sky130_fd_pr__nfet_01v8 w={28.8*load} l=0.15 nf=12 ad={8.4*load} as={8.4*load} pd={60*load} ps={60*load}
-xs2 mid g2 mid 0 sky130_fd_pr__nfet_01v8 w={38.4*load} l=0.15 nf=16 ad={11.1*load} as={11.1*load} pd={80*load} ps={80*load}
-xs3 mid g3 mid 0 sky130_fd_pr__nfet_01v8 w={62.4*load} l=0.15 nf=26 ad={18.1*load} as={18.1*load} pd={130*load} ps={130*load}
-xs4 mid g4 mid 0 sky130_fd_pr__nfet_01v8 w={105.6*load} l=0.15 nf=44 ad={30.6*load} as={30.6*load} pd={220*load} ps={220*load}
-cw1 g1 0 {120f*load}
-cw2 g2 0 {90f*load}
-cw3 g3 0 {120f*load}
-cw4 g4 0 {90f*load}
+xs1 mid g1 mid 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 m={16*load} ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs2 mid g2 mid 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 m={30*load} ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs3 mid g3 mid 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 m={48*load} ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs4 mid g4 mid 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 m={112*load} ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp1 vdd g1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 m={4*load} ad=2.32 as=3.48 pd=17.16 ps=25.74
+xp2 vdd g2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 m={4*load} ad=2.32 as=3.48 pd=17.16 ps=25.74
+cw1 g1 0 {35f*load}
+cw2 g2 0 {112f*load}
+cw3 g3 0 {104f*load}
+cw4 g4 0 {91f*load}
 
 * Per line and load: 10 to 90 % edge times, time from the pin edge to within 1 % of the rail,
 * the wrong-way step at the start of each edge, and the distance from each rail at the end.

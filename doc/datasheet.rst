@@ -6,24 +6,28 @@ transmitter of a millimetre-wave backhaul chip in SKY130. It takes the transmit 
 baseband at 1.05 V common mode and drives the up-conversion mixer from source followers. The gain
 runs from 0 to +12 dB in four 3 dB steps, set by static thermometer pins, and both channels move
 together. Its main figure is image rejection: at least 35 dBc at 100 MHz without trim, over every
-gain step, corner and mismatch sample. A six-bit shunt DAC at each channel's input, with its search
-logic, trims Q's gain against I's for each step, and takes the worst of 30 parts at tt from 42 to
-53 dBc.
+gain step, corner and mismatch sample, and the design holds 50 dBc there. The gain rests on
+resistor ratios over the whole band: every 3 dB step stays within 2.77 to 3.20 dB from 1 to
+200 MHz at every corner. A six-bit shunt DAC at each channel's input, with its search logic, trims
+Q's gain against I's for each step, and takes the worst of 30 parts at tt from 53 to 60 dBc.
 
 Each channel is an nfet_01v8_lvt pair with split tails and a res_high_po degeneration array across
-its sources, switched at the strings' midpoints (virtual grounds) by the gain pins. A pfet_01v8_lvt
-load with R_L across it and a five-transistor CMFB amplifier set the core output, and body-tied lvt
+its sources, switched at the strings' midpoints (virtual grounds) by the gain pins. Every
+gain-setting resistor is built from one 0.51 kohm unit, and the degeneration's loop gain runs from
+about 7 at 0 dB to 1 at +12 dB. A pfet_01v8_lvt load at L = 0.75 um with R_L across it and a
+five-transistor CMFB amplifier set the core output, where two MIM capacitors, switched in at the
+0 dB and +3 dB codes, make the low codes fall toward 200 MHz like the high ones. Body-tied lvt
 followers in their own p-wells drive the mixer. One constant-gm bias on the pair's own device type
 serves both channels, so gm times the degeneration resistance, and with it every step, holds over
 process and temperature. The gain array of both channels is drawn as one common-centroid array
 (``layout/gain_array.py``, ``doc/gain_array.png``). Every other cell is a hand-written schematic.
 
-Unless stated otherwise, figures are from ``signoff run signoff/iqvga.toml`` on commit 9f271c3
-(2026-12-20) with the gain array drawn and extracted (capacitance only) and every other cell as
-its schematic. The schematic column is the same configuration with the array's layout key removed
-(``signoff run --only spec`` on a scratch copy of the same commit). Both runs hold Q's trim at
-mid-scale, as after reset. Figures marked *model* come
-from the Verilog-A channel model, whose parameters come from block runs of the same corner.
+Unless stated otherwise, figures are from ``signoff run signoff/iqvga.toml`` in ``.ci/run`` on a
+clean clone of commit 4f2de90 (2026-12-20), with the gain array drawn and extracted (capacitance
+only) and every other cell as its schematic. The schematic column is the same configuration with
+the array's layout key removed (``signoff run --only spec`` on a scratch copy of the same
+circuit). Both runs hold Q's trim at mid-scale, as after reset. Figures marked *model* come from
+the Verilog-A channel model, whose parameters come from block runs of the same corner.
 
 Operating conditions
 --------------------
@@ -52,15 +56,20 @@ inp_q, inn_q               input      Q baseband, as I
 outp_i, outn_i             output     I to the mixer, common mode 0.41 to 0.49 V over the corners
 outp_q, outn_q             output     Q to the mixer, as I
 t1, t2, t3, t4             input      Thermometer gain pins: all low 0 dB, each further pin high +3 dB
-trim0 to trim5             input      Q's trim code from trim_sar (trim5 is the MSB), 100000 after reset
+trim0 to trim5             input      Q's trim code from trim_sar (trim5 is the MSB), 100000 in reset
 =========================  =========  ==================================================================
 
 A code that is not a thermometer code (t1 and t3 high, say) switches in the segments that its pins
-name, so both channels still move together. No pin powers the IP down. The trim pins move only Q's
-shunt. I's DAC is held at mid-scale inside the IP, so that both inputs carry the same load.
+name, so both channels still move together, but only the five thermometer codes are calibrated.
+trim_sar picks the stored code by the number of pins high, so t1 and t3 high get the code that
+was found for t1 and t2 (S0, S1 and S2 on, where this code has S3 in place of S2). No pin powers
+the IP down. A gain change ramps the switch gates over 36 to 70 ns (10 to 90 %), so the output
+common mode moves by at most 11 mV within 100 ns of a pin edge. The function bench takes each
+code's gain from 0.2 us after its edge. The trim pins move only Q's shunt. I's DAC is held at mid-scale inside the IP, so that
+both inputs carry the same load.
 
 trim_sar, the search logic, is delivered as RTL, which the kit's stock flow places and routes on
-sky130_fd_sc_hd (``make flow``). In the sign-off run it came to 345 cells and 3433 um2 of design
+sky130_fd_sc_hd (``make flow``). In the sign-off run it came to 303 cells and 3194 um2 of design
 area. It sits in the transmitter's digital domain:
 
 =========================  =========  ==================================================================
@@ -71,7 +80,8 @@ cal_start                  input      Starts a search for the step selected by t
 q_high                     input      Loopback decision: 1 while Q's output amplitude exceeds I's
 t1, t2, t3, t4             input      Gain pins, which also select the stored code (number of pins high)
 cal_done                   output     High once a search has ended, until the next start
-trim[5:0]                  output     Q's trim code of the selected step, or the trial code during a search
+trim[5:0]                  output     Q's code of the selected step at once, without a clock edge; the
+                                      trial code during a search; 100000 while rst_n is low
 =========================  =========  ==================================================================
 
 A search takes six decisions, each SETTLE clocks (8, 160 ns at 50 MHz) after its trial code
@@ -98,157 +108,192 @@ value and where it fell.
      - Worst, schematic
    * - Image rejection at 100 MHz, before trim, 30 samples (irr)
      - >= 35 dBc
-     - 35.91
-     - 58.19
-     - 89.15
-     - 35.91 (ss_hot, sample 24)
-     - 34.32 (ss_hot, sample 5)
+     - 50.04
+     - 63.02
+     - 90.21
+     - 50.04 (ss_hot, sample 2)
+     - 51.89 (ss_hot, sample 20)
+   * - The same, held 3 dB above the row (irr_margin, project row)
+     - >= 38 dBc
+     - 50.04
+     - 63.02
+     - 90.21
+     - 50.04 (ss_hot, sample 2)
+     - 51.89 (ss_hot, sample 20)
    * - Image rejection without mismatch (irr_systematic, project row)
      - >= 49 dBc
-     - 57.50
-     - 58.19
-     - 62.36
-     - 57.50 (ss_cold)
-     - 125.9 (ss_cold)
+     - 61.78
+     - 63.02
+     - 69.00
+     - 61.78 (ss_hot)
+     - 72.61 (ff_hot)
    * - Image rejection of the drawn array alone, tt, 30 samples (array_irr)
      - >= 35 dBc
-     - 42.06
+     - 53.29
      - 
-     - 89.15
-     - 42.06 (tt, sample 24)
+     - 76.37
+     - 53.29 (tt, sample 18)
      - not run
    * - -3 dB bandwidth at +12 dB
      - >= 300 MHz
-     - 462.6
-     - 528.4
-     - 626.8
-     - 462.6 (ss_cold)
-     - 589.4 (ss_cold)
+     - 533.2
+     - 631.0
+     - 770.6
+     - 533.2 (ss_hot)
+     - 679.6 (ss_hot)
    * - Each 3 dB step at 100 MHz
      - 2.5 to 3.5 dB
-     - 2.519
-     - 2.758 to 2.916
-     - 3.221
-     - 2.519 (ss_hot, first step)
-     - 3.568 (ff_cold), missed
+     - 2.883
+     - 2.922 to 3.132
+     - 3.189
+     - 3.189 (ff_hot, +9 to +12 dB)
+     - 3.191 (ff_hot)
+   * - Each 3 dB step from 1 to 200 MHz (step_band, project row)
+     - 2.5 to 3.5 dB
+     - 2.772
+     - 2.879 to 3.145
+     - 3.199
+     - 2.772 (ss_cold, +6 to +9 dB)
+     - 3.418 (ss_cold)
+   * - Gain of each code from 1 to 200 MHz, greatest less least (flatness, project row)
+     - <= 1.0 dB
+     - 0.107
+     - 0.157 to 0.379
+     - 0.517
+     - 0.517 (ss_hot, +12 dB)
+     - 0.781 (ss_cold)
    * - Gain at 100 MHz, reported
      - none
-     - -0.691
-     - -0.411 to 11.08
-     - 11.62
-     - -0.691 to 11.62
-     - -1.742 to 11.68
+     - -0.920
+     - -0.287 to 11.72
+     - 12.08
+     - -0.920 to 12.08
+     - -1.094 to 12.09
    * - HD3 at 0.5 Vppd, 20 MHz
      - <= -40 dBc
-     - -68.05
-     - -61.31 to -55.35
-     - -45.74
-     - -45.74 (ss_hot, 0 dB)
-     - -45.67 (ss_hot)
+     - -64.51
+     - -59.13 to -52.34
+     - -46.39
+     - -46.39 (ss_cold, 0 dB)
+     - -46.48 (ss_cold)
    * - Gain change, load 200 to 400 fF a side
      - <= 0.2 dB
-     - 0.0053
-     - 0.0070
-     - 0.0081
-     - 0.0081 (ss_cold)
-     - 0.0085 (ss_cold)
+     - 0.0023
+     - 0.0030
+     - 0.0032
+     - 0.0032 (ss_cold)
+     - 0.0034 (ss_cold)
    * - Phase change, load 200 to 400 fF a side
      - <= 2 deg
-     - 0.481
-     - 0.589
-     - 0.709
-     - 0.709 (ss_hot)
-     - 0.704 (ss_hot)
+     - 0.475
+     - 0.583
+     - 0.702
+     - 0.702 (ss_hot)
+     - 0.700 (ss_hot)
    * - Power, tt
      - <= 18 mW
      - 
-     - 14.75
+     - 14.15
      - 
-     - 14.75
-     - 14.75
+     - 14.15
+     - 14.15
    * - Whole circuit from power-up, image rejection, tt (function_typical)
      - >= 35 dBc
      - 
-     - 71.49
+     - 76.97
      - 
-     - 71.49
-     - 111.1
+     - 76.97
+     - 94.07
    * - Whole circuit from power-up, image rejection (function)
      - >= 35 dBc
-     - 70.75
-     - 71.49
-     - 76.12
-     - 70.75 (ss_cold)
-     - 95.1 (ss_cold)
+     - 73.17
+     - 76.97
+     - 83.08
+     - 73.17 (ss_hot)
+     - 94.07 (tt)
    * - Whole circuit, 5 samples a corner (function_mismatch, project row)
      - >= 35 dBc
-     - 41.39
+     - 49.06
      - 
-     - 86.12
-     - 41.39 (ss_hot, sample 5)
-     - 33.95 (ss_hot, sample 5), missed
+     - 85.81
+     - 49.06 (ss_hot, sample 2)
+     - 54.71 (ss_cold, sample 4)
    * - Whole circuit, each step at 20 MHz (function_step, project row)
      - 2.5 to 3.5 dB
-     - 2.897
-     - 2.945 to 3.649
-     - 3.687
-     - 3.687 (ff_cold, first step), missed
-     - 3.703 (ff_cold), missed
+     - 2.887
+     - 2.930 to 3.108
+     - 3.172
+     - 3.172 (ff_hot, +9 to +12 dB)
+     - 3.169 (ff_hot)
+   * - Output common-mode excursion within 100 ns of a pin edge (gain_change_cm, project row)
+     - <= 20 mV
+     - 6.64
+     - 8.68
+     - 10.99
+     - 10.99 (ss_hot)
+     - 11.30 (ss_hot)
    * - Output common mode
      - 0.3 to 0.7 V
-     - 0.413
-     - 0.452
-     - 0.493
-     - 0.413 (ss_hot)
-     - 0.413 (ss_hot)
+     - 0.412
+     - 0.459
+     - 0.505
+     - 0.412 (ss_hot)
+     - 0.412 (ss_hot)
+   * - Output common mode after the 1 us and 1 ms ramps (startup_cm, project row)
+     - 0.3 to 0.7 V
+     - 0.412
+     - 0.459
+     - 0.505
+     - 0.412 (ss_hot)
+     - 0.412 (ss_hot)
    * - CMFB phase margin
      - >= 60 deg
-     - 76.45
-     - 78.97
-     - 82.52
-     - 76.45 (ff_cold)
-     - 79.77 (ff_cold)
+     - 72.51
+     - 77.94
+     - 84.59
+     - 72.51 (ff_cold)
+     - 75.22 (ff_cold)
    * - Bias settling after 1 us and 1 ms ramps
      - <= 10 us
      - 0
-     - 0
-     - 0.201
-     - 0.201 (ss_cold)
-     - 0.198 (ss_cold)
+     - 0 to 0.292
+     - 0.578
+     - 0.578 (ss_hot)
+     - 0.578 (ss_hot)
    * - Image rejection after trim, tt, 30 samples (trim_irr, project row)
      - >= 50 dBc
-     - 52.87
+     - 59.55
      - 
-     - 66.52
-     - 52.87 (tt, sample 27)
-     - 58.35 (tt, sample 5)
+     - 65.22
+     - 59.55 (tt, sample 1)
+     - 58.17 (tt, sample 25)
    * - Image rejection after trim, other corners, 5 samples each (trim_irr_corners, project row)
      - >= 50 dBc
-     - 52.05
+     - 58.16
      - 
-     - 66.19
-     - 52.05 (ss_hot, sample 5)
-     - 54.48 (ss_hot, sample 5)
+     - 64.34
+     - 58.16 (ss_hot, sample 1)
+     - 59.11 (ff_hot, sample 3)
    * - *Model* against the transistors, gain at 100 MHz (model_agreement)
      - <= 0.25 dB
-     - 0.0036
-     - 0.0046
-     - 0.0066
-     - 0.0066 (ss_hot)
-     - 0.0032 (ss_hot)
+     - 0.0011
+     - 0.0020
+     - 0.0024
+     - 0.0024 (ss_cold)
+     - 0.0011 (ss_hot)
    * - *Model* image rejection 1 to 200 MHz, tt, 30 samples (irr_wideband, stretch)
      - >= 40 dBc
-     - 41.08
-     - 53.14
-     - 57.98
-     - 41.08 (tt, sample 6, 0 dB, 200 MHz)
-     - 44.78 (tt, sample 2)
+     - 47.37
+     - 57.55
+     - 60.44
+     - 47.37 (tt, sample 30, +6 dB, 200 MHz)
+     - 51.52 (tt, sample 15)
    * - trim_sar self-checking bench, failed checks (trim_logic)
      - 0
      - 
      - 0
      - 
-     - 0 of 359 checks
+     - 0 of 406 checks
      - same RTL
    * - trim_sar outputs unknown after reset (trim_reset)
      - 0
@@ -262,22 +307,48 @@ value and where it fell.
      - 
      - 
      - 
-     - 0, 9.885 ns, 0.232 ns
+     - 0, 6.014 ns, 0.212 ns
      - same RTL
 
-The array_irr row is from ``signoff run signoff/gain_array.toml`` on commit 0f00b4f, which ended
-SIGNOFF PASS. That row names no corners, so signoff runs its samples at tt alone. The schematic
-holds no wiring of the array, so its first step and its bandwidth read high and its
-systematic image rejection is far better than the drawn array's. Only the extracted column is
-signed off. The two columns' mismatch samples are different draws, because the extracted netlist
-holds its devices in another order.
+The last lines of the run were SIGNOFF PASS for both configurations, with every planted fault
+caught. The array_irr row is from ``signoff run signoff/gain_array.toml`` in the same CI run. That
+row names no corners, so signoff runs its samples at tt alone. The schematic holds no wiring of the
+array, so its bandwidth reads high, its systematic image rejection is far better than the drawn
+array's, and the switched poles, sized for the drawn array's source wiring, pull its two lowest
+codes down further, which widens its flatness and its first steps over the band. Only the
+extracted column is signed off. The two columns' mismatch samples are different draws, because
+the extracted netlist holds its devices in another order.
 
-The first step in the 20 MHz transient (function_step) misses its upper limit by up to 0.19 dB and
-stands in ``signoff/pending``. The wiring capacitance at the pair sources shunts the 0 dB code's
-degeneration above a few tens of MHz, so in the model's fit at tt the 0 dB code gains 1.1 dB from
-10 to 100 MHz (the gain plot below) while the +3 dB code gains 0.3 dB. The segments are sized for the specification's
-row at 100 MHz (gain_step, 2.52 to 3.22 dB), and on the 0.25-unit grid no count meets both. The
-three attempts are in the design notes.
+HD3 counts only the transistors, because the kit's res_high_po model has its voltage-coefficient
+terms commented out. A bound for the resistors: at 0.5 Vppd out a unit of the degeneration or of
+R_L carries at most about 35 mV peak (at the 0 dB code, eight units a string side in R_L's path
+and four in S0's), and a unit with a quadratic coefficient a2 adds an HD3 of a2 V^2 / 4 in the
+current it sets. Even a2 = 1 %/V^2, well above what p+ poly resistors show, gives 3e-6 (-110 dBc)
+per unit, far under the transistors' -46 dBc.
+
+Gain over the band
+------------------
+
+The degeneration's segments are solved at 10 MHz by ``sizing/size.py``, and every code's gain
+is held flat to 200 MHz. The sources of the low codes carry about 0.8 to 0.95 pF each, which lifts
+their gain toward 200 MHz, so two MIM capacitors at each core output, switched in at the 0 dB
+(10 by 10 um and 7 by 7 um) and at the +3 dB code (7 by 7 um), place a pole on that zero. Every
+code then falls a little toward 200 MHz, the low codes as much as the high ones. Worst of I and Q
+from 1 to 200 MHz (ac bench, post script ``measure/post_ac.py``):
+
+=========  ================================  ===============================================
+Corner     Flatness, codes 0 to 4 (dB)       Steps over the band, first to last (dB)
+=========  ================================  ===============================================
+tt         0.18  0.16  0.22  0.33  0.38      2.98-2.99  2.88-2.94  2.88-3.00  3.10-3.15
+ss_cold    0.27  0.22  0.27  0.42  0.48      2.97-3.02  2.84-2.90  2.77-2.92  2.96-3.03
+ss_hot     0.17  0.17  0.27  0.45  0.52      2.96-2.97  2.82-2.93  2.81-2.99  3.07-3.14
+ff_cold    0.13  0.12  0.16  0.23  0.27      2.99-2.99  2.91-2.95  2.93-3.01  3.12-3.15
+ff_hot     0.12  0.12  0.16  0.24  0.28      2.93-2.94  2.88-2.93  2.94-3.02  3.16-3.20
+=========  ================================  ===============================================
+
+The top codes fall by up to 0.5 dB at ss_hot with the core output's pole (604 MHz at +12 dB by
+``sizing/size.py``), which sets the flatness. The first circuit's 0 dB code rose by 2.0 to 4.1 dB
+over the same band.
 
 Gain trim
 ---------
@@ -293,14 +364,14 @@ Span about mid-scale                         +-4.5 % at tt, +-3.8 % at ss_hot
 Least step between codes                     0.93 LSB (ss_cold)
 Ron/R of the switches                        4.4 to 4.9 % at tt, at most 5.3 % at any corner
 Gain loss at mid-scale, both channels        0.380 dB at tt (0.326 at ss_hot to 0.452 dB at ff_cold)
-Codes found over all samples and steps       17 to 35
+Codes found over all samples and steps       26 to 37
 ==========================================  =============================================================
 
-The figures of the first five lines are from ``python3 sizing/trim_switch.py`` on commit 9f271c3,
-and the codes from the trim search bench of the sign-off run. The code also moves Q's phase a
-little, since an off switch's gate and well hang on its string's midpoint. On the first, narrower
-DAC a scratch AC sweep of all 64 codes at tt moved it by -0.20 to +0.25 deg. The sweep was not
-repeated on the present DAC, whose switches are 1.4 times wider.
+The figures of the first five lines are from ``python3 sizing/trim_switch.py`` on commit 9f271c3
+(the DAC has not changed since), and the codes from the trim search bench of the sign-off run. The
+code also moves Q's phase a little, since an off switch's gate and well hang on its string's
+midpoint. On the first, narrower DAC a scratch AC sweep of all 64 codes at tt moved it by -0.20 to
++0.25 deg. The sweep was not repeated on the present DAC, whose switches are 1.4 times wider.
 
 The trim search bench runs the project's trim_sar in Icarus for every decision and the whole IP in
 ngspice for every trial point (35 AC points a run). The spread over the samples falls as follows.
@@ -308,25 +379,23 @@ ngspice for every trial point (35 AC points a run). The spread over the samples 
 =========  =======  ============================  ============================
 Corner     Samples  Worst before / median, dBc    Worst after / median, dBc
 =========  =======  ============================  ============================
-tt         30       42.06 / 55.39                 52.87 / 58.66
-ss_cold    5        45.96 / 52.82                 53.99 / 57.45
-ss_hot     5        40.97 / 49.42                 52.05 / 55.71
-ff_cold    5        47.03 / 54.15                 56.05 / 59.00
-ff_hot     5        46.82 / 54.24                 55.68 / 58.45
-ss_hot     30       35.91 / 49.92                 48.85 / 58.86
+tt         30       53.28 / 58.79                 59.55 / 61.85
+ss_cold    5        53.96 / 56.50                 59.38 / 61.83
+ss_hot     5        50.04 / 56.61                 58.16 / 60.45
+ff_cold    5        54.55 / 62.59                 59.01 / 61.72
+ff_hot     5        55.29 / 60.23                 59.06 / 61.61
+ss_hot     30       50.04 / 56.79                 56.48 / 60.80
 =========  =======  ============================  ============================
 
-After trim the amplitude error is under 0.01 dB and the phase error that is left sets the figure
-(0.25 deg in the worst tt sample). The last line is the longer record ``make trim-record
-CORNER=ss_hot`` (``signoff sim signoff/iqvga.toml trim --corner ss_hot --samples 30`` on commit
-9f271c3), outside CI. Two of its 30 samples end below the 50 dBc target, 48.85 dBc (sample 24) and
-49.38 dBc (sample 27). Their amplitude is trimmed to under 0.01 dB at codes 5 to 8, well inside
-the range, but 0.41 and 0.36 deg of phase error remain, which an amplitude trim cannot remove.
-This stands in ``signoff/pending``, and the error budget below traces it. The search keeps a bit
-only while Q is the larger channel, so it ends up to one LSB high on Q, and a part that needed
-no trim can come out a few dB lower. Eight of the 50 samples of the sign-off run did, from 62.7 to
-70.2 dBc before trim to 58.7 to 61.3 dBc after. The codes of one part differ by up to 2 between
-steps, as the design review foresaw (T2).
+The last line is the longer record ``make trim-record CORNER=ss_hot`` (``signoff sim
+signoff/iqvga.toml trim --corner ss_hot --samples 30`` on the circuit of commit 4440ac8, the same
+as the sign-off run's), outside CI. Every one of its 30 parts ends at 50 dBc or more after trim,
+the worst at 56.48 dBc (sample 6). On the first circuit two of 30 ended at 48.85 and 49.38 dBc,
+held there by 0.41 and 0.36 deg of phase error. After trim the phase error that is left sets the
+figure. The search keeps a bit only while Q is the larger channel, so it ends up to one LSB high
+on Q, and a part that needed no trim can come out a few dB lower. The codes of one part differ by
+up to 2 between steps, as the design review foresaw (T2). Only the thermometer codes are
+calibrated (see Ports).
 
 Channel model
 -------------
@@ -335,26 +404,26 @@ Channel model
 code with a core section (a pole, a pole pair and two zeros) and a follower section (a pole pair
 and a zero). The model bench fits each section to block runs at the corner and sample being
 signed off, the gain core with its load and each follower alone, and then compares the model with
-the whole IP at 100 MHz. Without mismatch the model's gain at 100 MHz is within 0.0066 dB of the
-transistors at every code and corner. Its image rejection at 100 MHz reads 2 to 3 dB higher than
-the IP's (61.0 against 58.2 dBc at tt), because part of the IP's systematic error is coupling
-between the channels in the array, which a model of one channel does not carry.
+the whole IP at 100 MHz. Without mismatch the model's gain at 100 MHz is within 0.0024 dB of the
+transistors at every code and corner. In the fits at tt the core's pole of the 0 dB code falls
+at 390 to 415 MHz, with the switched capacitors in, and the degeneration's zero at 415 to 445 MHz
+beside it.
 
 The model's gain of I at tt without mismatch (``python3 -m measure.model_records gain`` on the run
-folder, through ``make datasheet`` on commit 0f00b4f):
+folder, through ``make datasheet`` on the sign-off run of commit 4f2de90):
 
 ======  ======  ======  =======  =======  =======  ======  ============
 Code    1 MHz   10 MHz  100 MHz  200 MHz  500 MHz  1 GHz   -3 dB (MHz)
 ======  ======  ======  =======  =======  =======  ======  ============
-0 dB    -1.516  -1.503  -0.413   1.536    4.660    4.254   above 1000
-+3 dB   2.173   2.176   2.497    3.215    4.717    3.965   above 1000
-+6 dB   5.216   5.216   5.256    5.341    5.297    3.819   above 1000
-+9 dB   8.260   8.259   8.165    7.896    6.492    3.824   728
-+12 dB  11.230  11.228  11.080   10.660   8.463    4.447   528
+0 dB    -0.238  -0.239  -0.284   -0.404   -0.956   -2.223  above 1000
++3 dB   2.739   2.738   2.697    2.581    1.935    0.308   above 1000
++6 dB   5.675   5.674   5.619    5.460    4.529    2.249   913
++9 dB   8.671   8.670   8.588    8.345    6.908    3.627   695
++12 dB  11.816  11.815  11.720   11.440   9.776    5.910   632
 ======  ======  ======  =======  =======  =======  ======  ============
 
-Over the 30 tt samples the model's least image rejection from 1 to 200 MHz is 41.08 dBc (sample
-6, 0 dB code), and every code's least value falls at 200 MHz (``python3 -m measure.model_records
+Over the 30 tt samples the model's least image rejection from 1 to 200 MHz is 47.37 dBc (sample
+30, +6 dB code), and every code's least value falls at 200 MHz (``python3 -m measure.model_records
 irr``, same folders). The irr_wideband row is a stretch row and names no corners, so signoff runs
 it at tt alone.
 
@@ -372,59 +441,99 @@ random the spread of the 30 samples, pooled over the codes).
 Corner     Systematic eps   Systematic phi    Random eps    Random phi     Worst combined
 =========  ===============  ================  ============  =============  ==================
 plan       0.6 %            0.2 deg           0.44 %        0.06 deg       0.020 (40 dBc)
-tt         0.22 %           0.08 deg          0.41 %        0.08 deg       0.0157 (42.1 dBc)
-ss_cold    0.24 %           0.09 deg          0.55 %        0.10 deg       0.0182 (40.8 dBc)
-ss_hot     0.24 %           0.09 deg          1.03 %        0.19 deg       0.0316 (36.0 dBc)
-ff_cold    0.20 %           0.07 deg          0.29 %        0.05 deg       0.0102 (45.8 dBc)
-ff_hot     0.20 %           0.07 deg          0.38 %        0.06 deg       0.0135 (43.4 dBc)
+tt         0.07 %           0.08 deg          0.17 %        0.02 deg       0.0043 (53.3 dBc)
+ss_cold    0.08 %           0.09 deg          0.19 %        0.03 deg       0.0047 (52.6 dBc)
+ss_hot     0.08 %           0.09 deg          0.25 %        0.05 deg       0.0063 (50.0 dBc)
+ff_cold    0.06 %           0.07 deg          0.18 %        0.02 deg       0.0047 (52.6 dBc)
+ff_hot     0.06 %           0.07 deg          0.17 %        0.02 deg       0.0043 (53.3 dBc)
 =========  ===============  ================  ============  =============  ==================
 
-The systematic part is a third of its budget in amplitude and under half in phase, so the drawn
-array's mirror symmetry holds. The random amplitude error matches the plan at tt and exceeds it
-by 2.3 times at ss_hot, and that is what leaves the irr row 0.9 dB of margin there. The excess is
-common to every code (from 1.08 % at 0 dB to 0.96 % at +12 dB), so it comes from a part that every
-code shares, not from the degeneration. ``sizing/size.py`` points at the load's output
-resistance: r_op is only 0.8 to 1.0 times R_L/2 against the plan's 20 times, so the gain weighs
-r_op about as heavily as R_L (0.51 against 0.47), and the load's gds must match within 0.2 % to
-stay inside the plan's 0.10 % row. The runs do not separate r_op from the followers and the tails,
-so this is the likely cause rather than a measured one. The random phase error at ss_hot
-(0.19 deg, three times the plan) grows with it, as a spread in the core output's resistance moves
-its pole too. The trim removes the amplitude part whatever its source, but not the phase, and
-that is what leaves two of 30 ss_hot samples below 50 dBc after trim (see Gain trim).
+Every part is now inside the plan's budget. On the first circuit the random amplitude error was
+1.03 % and the random phase 0.19 deg at ss_hot, two to three times the plan, and the worst part
+stood at 36.0 dBc.
 
-**Gain plan.** The plan's three terms against ``python3 sizing/size.py`` (commit 45cf285):
+**Random error by block.** ``make error-split CORNER=ss_hot`` (``measure/error_split.py``) runs
+the irr bench over the same 30 samples in a scratch copy of the project, with the kit's mismatch
+left on in one block at a time. Every other kit device is called through a wrapper that sets
+mismatch_factor to zero, so it keeps its place in the seeded sequence of draws, and each run
+checks that every one of the IP's mismatch parameters equals either its nominal value or its
+value with every block on. Each block's error is therefore the one it causes alone. Sigma over the
+30 samples, over the five codes:
 
-====================================  =====================  ===================================
-Term                                  Plan                   Design, over the corners
-====================================  =====================  ===================================
-r_op against R_L/2                    at least 20            0.79 (ss_hot) to 1.03 (ff_cold)
-\|Z_t\| against R_S0/2 at 100 MHz     at least 10            2.12 (ss_hot) to 3.19 (ff_cold)
-Rounding and spread on every step     at most 0.1 dB         first step 0.23 to 0.53 dB high
-====================================  =====================  ===================================
+==============================  ===============================  ===============================
+Mismatch on in                  First circuit (d325767)          Second gain plan (4f2de90)
+                                amplitude dB / phase deg         amplitude dB / phase deg
+==============================  ===============================  ===============================
+every block                     0.084-0.094 / 0.164-0.207        0.020-0.023 / 0.037-0.066
+load and CMFB                   0.084-0.092 / 0.165-0.191        0.016-0.019 / 0.032-0.055
+R_L                             0.006 / 0.009-0.010              0.012-0.013 / 0.015-0.026
+degeneration                    0.004-0.008 / 0.003-0.044        0.007-0.011 / 0.002-0.026
+tails                           0.003-0.005 / 0.010-0.014        0.001-0.004 / 0.004-0.006
+trim DAC                        0.002 / 0.0004                   0.003 / 0.0003-0.0005
+pair, followers, bias           under 0.002 / under 0.004        under 0.001 / under 0.003
+sum of variances / every block  0.96-1.00 / 0.90-1.01            1.09-1.22 / 0.92-1.02
+==============================  ===============================  ===============================
 
-None of the three is met, and the runs show what that costs. The steps at 100 MHz spread from
-2.52 to 3.22 dB (limit 2.5 to 3.5), the first step is the outlier at every corner, and at 20 MHz
-the first step reads 0.4 to 0.6 dB higher again (function_step). r_op sets much of the absolute
-gain (-0.69 to +11.62 dB over the corners against the plan's 0 to +12 dB) and, as above, of the
-random error at ss_hot. The follower gain A_f is 0.884 to 0.914 (plan 0.9) and the mid-scale trim
+The largest part was never the load itself but the CMFB amplifier in the same cell: split further
+(``--load-detail``) it gave all of the cell's spread on the first circuit, and the load
+transistors' own mismatch 0.002 dB. Its offset moves the core output's common mode, and the gain
+and the core pole follow the common mode. The second plan's longer load cut that slope, and the
+amplifier is now sized for area (inputs 2/5 um, mirror 12/2 um), which halved its error again. On
+the second plan's circuit it still gives 64 % of the amplitude and 73 % of the phase variance,
+R_L 32 % and 16 %, and the degeneration 16 % and 6 %. With 30 samples each sigma is uncertain by
+about 13 %.
+
+**Gain plan.** The plan's terms against ``python3 sizing/size.py`` (commit 4f2de90, with the
+drawn array's wiring), over the five corners:
+
+==============================================  =======================  ================================
+Term                                            Plan                     Design
+==============================================  =======================  ================================
+T (n gm R_S/2) at 0 dB and at +12 dB, 10 MHz    about 7 and 1            6.72 to 7.85, 0.91 to 1.09
+R_out = R_L/2 || r_op                           0.55 to 0.65 kohm        0.52 to 0.69 kohm
+r_op against R_L/2                              at least 4               6.73 (ss_hot) to 9.93
+C_s at each pair source, 0 dB code              at most 0.6 pF           0.80 to 0.95 pF
+Rise of any code from 10 to 200 MHz             at most 0.2 dB           none rises (-0.13 to -0.48 dB)
+Tail r_o against R_S0/2                         at least 10              11.6 (ff_hot) to 20.0
+Core output pole, +12 dB                        at least 600 MHz         604 (ss_hot) to 918 MHz
+CMFB crossover against the CM pole, ss_cold     at most a third          0.29 (0.11 to 0.31 elsewhere)
+Effective strap resistance of sp and sn         at most 1 % of R_S4/2    0.47 to 0.50 ohm, 0.71 to 1.10 %
+==============================================  =======================  ================================
+
+C_s misses the plan: the tails give 209 to 249 fF, the pair's source junction 104 to 149 fF, the
+off switches 108 to 135 fF, the off strings' poly 73 to 107 fF, and the drawn wiring 306 fF. The
+switched poles take up what it costs (no code rises), so the rows over the band hold. The strap
+resistance is 0.9 to 1.0 % of the nominal R_S4/2, and 1.05 to 1.10 % at the ff corners, where the
+low resistors shrink R_S4/2. The tail's VDSAT is 171 mV at ff_hot against the plan's 150 mV, with
+0.138 V of VDS - VDSAT left at the trough of the 0 dB swing. These three stand in
+``signoff/pending``. The follower gain A_f is 0.885 to 0.915 (plan 0.9), and the mid-scale trim
 costs a further 0.38 dB in both channels.
 
-**Poles.** The plan puts the core output pole at 900 MHz or more at tt, the follower pole at
-3.5 GHz or more, and the bandwidth at +12 dB at 700 MHz (tt) and 450 MHz (ss_hot). The model's
-fits at tt put the core's dominant pole near 545 MHz at +12 dB, set by R_L with the array's output
-wiring (86 to 88 fF a node) and the load's drain, and the follower's real pole near 2.3 GHz.
-The bandwidth at +12 dB is 528 MHz at tt, 474 MHz at ss_hot and 463 MHz at ss_cold, so the
-row (300 MHz) holds with 163 MHz to spare, while the plan's own targets are missed. The phase the
-load can move goes with the follower's output resistance, and the load row reads 0.48 to 0.71 deg
-against the plan's 1.1 deg estimate and the 2 deg limit.
+**Poles.** The bandwidth at +12 dB is 631 MHz at tt and 533 MHz at ss_hot (row 300 MHz). The load
+row reads 0.47 to 0.70 deg against the plan's 1.1 deg estimate and the 2 deg limit.
+
+Crossed corners
+---------------
+
+``make crossed`` runs the short benches once without mismatch at six crossed corners
+(``signoff/crossed/iqvga_crossed.toml``, outside CI, commit 4f2de90): ss at -40 C and 1.98 V with
+high passives, ff at 95 C and 1.62 V with low and with high passives, ss at -40 C and at 95 C,
+1.62 V, with low passives, and ff at -40 C, 1.98 V, with high passives. Every row of those benches
+holds at all six. The least margins: HD3 -45.35 dBc at ss, 95 C, 1.62 V, low passives (the first
+circuit read -39.08 dBc there, with 46 mV of tail VDS - VDSAT against 81 mV now), steps at 100 MHz
+2.87 to 3.19 dB, steps over the band 2.76 to 3.20 dB, flatness at most 0.48 dB, bandwidth at least
+554.6 MHz, CMFB margin at least 78.0 deg, load rows at most 0.0040 dB and 0.69 deg, bias settled
+within 0.43 us with the output common mode at 0.407 V or more, model against the transistors
+within 0.0026 dB, image rejection without mismatch at least 61.55 dBc, and after the trim search
+at least 61.95 dBc.
 
 Integration
 -----------
 
 The following figures come from the datasheet bench (``signoff sim signoff/iqvga.toml datasheet
---corner C --samples 0`` at each corner through ``make datasheet`` on commit 0f00b4f, with the
-array extracted and Q's trim at mid-scale). No row judges them, so ``signoff run`` does not run
-the bench.
+--corner C --samples 0`` at each corner through ``make datasheet`` in the CI clone of commit
+4f2de90, with the array extracted and Q's trim at mid-scale). No row judges them, so ``signoff
+run`` does not run the bench.
 
 **Input impedance.** Each channel's input is the trim DAC's shunt in parallel with the pair's gates
 and the wiring. Between inp and inn:
@@ -432,11 +541,11 @@ and the wiring. Between inp and inn:
 =========  =====================  ==================
 Corner     Conductance, 1 MHz     Capacitance
 =========  =====================  ==================
-tt         446 uS (2.24 kohm)     312 fF
-ss_cold    404 uS (2.48 kohm)     322 fF
-ss_hot     381 uS (2.63 kohm)     307 fF
-ff_cold    532 uS (1.88 kohm)     324 fF
-ff_hot     499 uS (2.00 kohm)     304 fF
+tt         446 uS (2.24 kohm)     339 fF
+ss_cold    404 uS (2.48 kohm)     349 fF
+ss_hot     381 uS (2.63 kohm)     333 fF
+ff_cold    532 uS (1.88 kohm)     351 fF
+ff_hot     499 uS (2.00 kohm)     331 fF
 =========  =====================  ==================
 
 **Output noise.** Differential output noise density of I at tt, from ``.noise`` with the 50 ohm
@@ -446,53 +555,53 @@ resistors is counted from the device contributions, and the bench fails if it is
 ======  =================  =================  ==========================
 Code    1 MHz (nV/rtHz)    20 MHz (nV/rtHz)   res_high_po, 1 / 20 MHz
 ======  =================  =================  ==========================
-0 dB    50.9               31.9               1.4 % / 3.6 %
-+3 dB   49.3               31.1               2.1 % / 5.1 %
-+6 dB   47.5               30.2               2.8 % / 7.0 %
-+9 dB   44.9               29.0               4.0 % / 9.6 %
-+12 dB  41.7               27.6               5.6 % / 12.8 %
+0 dB    32.3               19.3               3.0 % / 8.3 %
++3 dB   30.7               18.7               3.9 % / 10.4 %
++6 dB   28.7               18.0               5.2 % / 13.2 %
++9 dB   25.9               17.2               7.3 % / 16.5 %
++12 dB  22.4               16.6               10.4 % / 18.8 %
 ======  =================  =================  ==========================
 
 The MOS devices make the rest. By instance, the gain array (pairs, tails and switches with the
-degeneration) gives 74 to 84 % of the noise power, I's load and CMFB amplifier 14 to 24 %, the
-follower about 1 %, and the bias and the trim DAC under 0.1 %, as the bias's noise is common to
-both sides. Flicker noise lifts the 1 MHz figures. Over the corners the 20 MHz figure at 0 dB
-spans 27.4 (ss_cold) to 34.4 nV/rtHz (ff_hot).
+degeneration) gives 68 to 90 % of the noise power, I's load and CMFB amplifier 8 to 19 %, the
+follower 2 to 4 %, the sources behind the inputs 0.2 to 9 %, and the bias and the trim DAC under
+0.5 %, as the bias's noise is common to both sides. Flicker noise lifts the 1 MHz figures. Over the
+corners the 20 MHz figure at 0 dB spans 16.3 (ss_cold and ff_cold) to 21.7 nV/rtHz (ss_hot).
 
 **Supply current**, both channels and the bias, from the operating point:
 
 =========  ==========  ==========
 Corner     Current     Power
 =========  ==========  ==========
-tt         8.20 mA     14.75 mW
-ss_cold    5.32 mA     8.62 mW
-ss_hot     7.48 mA     12.12 mW
-ff_cold    8.84 mA     17.51 mW
-ff_hot     12.49 mA    24.72 mW
+tt         7.86 mA     14.15 mW
+ss_cold    5.04 mA     8.17 mW
+ss_hot     7.20 mA     11.66 mW
+ff_cold    8.45 mA     16.73 mW
+ff_hot     12.09 mA    23.94 mW
 =========  ==========  ==========
 
 The bias current follows 1/(mu R) from the constant-gm bias, so the supply current moves about
-2.3 to 1 between ff_hot and ss_cold. The specification sets power at tt alone, and at ff_hot,
-1.98 V, the IP draws 24.7 mW.
+2.4 to 1 between ff_hot and ss_cold. The specification sets power at tt alone, and at ff_hot,
+1.98 V, the IP draws 23.9 mW.
 
-**Power-up.** During a 1 us supply ramp the output common mode of both channels rises to 1.14 to
-1.20 V near the end of the ramp, falls to 0 V (55 mV at ff_hot) as the CMFB loop takes hold, and is
-within 10 mV of its final value 0.97 to 1.17 us after the ramp starts (``python3
-doc/plot_datasheet.py --tables`` on the function bench's nominal runs of commit 9f271c3). The mixer
-must tolerate this excursion at power-up, or be held off for about 1.2 us.
+**Power-up.** During a 1 us supply ramp the output common mode of both channels rises to 1.12 to
+1.17 V near the end of the ramp, falls to 0 V as the CMFB loop takes hold, and is within 10 mV of
+its final value 1.10 to 1.61 us after the ramp starts (``python3 doc/plot_datasheet.py --tables``
+on the function bench's nominal runs of the same CI run). The mixer must tolerate this excursion at
+power-up, or be held off for about 1.7 us.
 
 Plots
 -----
 
 The PNG files below are drawn by ``python3 doc/plot_datasheet.py`` (``make datasheet``) from the
-run folders of commit 9f271c3 and the model's records.
+run folders of the CI run of commit 4f2de90 and the model's records.
 
-- ``doc/datasheet_gain.png``: gain of I against frequency at every code, tt, extracted array. The
-  0 dB code peaks above 100 MHz where the source wiring shunts its degeneration.
+- ``doc/datasheet_gain.png``: gain of I against frequency at every code, tt, extracted array.
+- ``doc/datasheet_steps.png``: each 3 dB step of I (solid) and Q (dotted) from 1 to 200 MHz at
+  every corner, with the limits of the step rows.
 - ``doc/datasheet_irr_model.png``: the model's image rejection against frequency, worst of the
   nominal run and the 30 tt samples at each code.
 - ``doc/datasheet_trim.png``: the worst image rejection over the steps of each tt sample, before
   and after trim.
 - ``doc/datasheet_hd3.png``: HD3 of the worse channel at every code and corner.
-- ``doc/gain_array.png``: the drawn gain array of the second gain plan, 200.0 by 296.1 um. The
-  figures of this datasheet are from the first gain plan's array.
+- ``doc/gain_array.png``: the drawn gain array, 200.0 by 296.1 um.

@@ -225,8 +225,8 @@ and from ``pytest``.
        to 85 mV for about 2 ns (tt), up to 107 mV at ff_cold.
      - medium
      - The pin buffer drives each gate line through 20 kohm of res_high_po into a 1 pF MIM
-       capacitor: 10 to 90 % edges of 36 to 88 ns with the first circuit's gate load and three
-       times it, every corner (``bench/pin_edges.spice``). The first value, 10 kohm, left
+       capacitor: 10 to 90 % edges of 36 to 70 ns with the present gate load, and up to 99 ns
+       with three times it, every corner (``bench/pin_edges.spice``). The first value, 10 kohm, left
        16.0 mV at ff_hot with the second plan's wider switches (design notes).
      - The function bench's cm_glitch_mv, held to 20 mV by the project's row gain_change_cm:
        6.64 to 10.99 mV (ss_hot) over the five corners without mismatch,

@@ -136,7 +136,7 @@ def compose_deck(title, header, netlist, extra=(), root=ROOT):
 
 # one ngspice process
 
-class Session:
+class NgspiceProcess:
     """ngspice in pipe mode on one deck; each call sends commands and reads up to its own marker."""
 
     def __init__(self, deck, folder, log):
@@ -205,31 +205,31 @@ class Session:
 class Bench:
     """The IP in the rig: gain and trim pins, and the two channels' gains at the spot frequency."""
 
-    def __init__(self, session, vdd):
-        self.session = session
+    def __init__(self, ngspice, vdd):
+        self.ngspice = ngspice
         self.vdd = vdd
         self.points = 0
         # Q lags I by 90 degrees, as in use, so that coupling between the channels is seen
-        session.run(["alter vs_qp acphase = -90", "alter vs_qn acphase = -90"])
+        ngspice.run(["alter vs_qp acphase = -90", "alter vs_qn acphase = -90"])
 
     def set_step(self, step):
-        self.session.run([f"alter vt{pin} dc = {self.vdd if pin <= step else 0:g}" for pin in range(1, 5)])
+        self.ngspice.run([f"alter vt{pin} dc = {self.vdd if pin <= step else 0:g}" for pin in range(1, 5)])
 
     def set_code(self, code):
-        self.session.run([f"alter vtrim{bit} dc = {self.vdd if code >> bit & 1 else 0:g}"
+        self.ngspice.run([f"alter vtrim{bit} dc = {self.vdd if code >> bit & 1 else 0:g}"
                           for bit in range(BITS)])
 
     def gains(self):
         """Return (h_i, h_q) at the spot frequency, referred to the sources behind the 50 ohm resistors."""
         self.points += 1
-        values = self.session.values([
+        values = self.ngspice.values([
             f"ac lin 1 {SPOT:g} {SPOT:g}",
             "let h_i = (v(outp_i)-v(outn_i))/(v(sip_i)-v(sin_i))",
             "let h_q = (v(outp_q)-v(outn_q))/(v(sip_q)-v(sin_q))",
             "let hire = real(h_i)", "let hiim = imag(h_i)",
             "let hqre = real(h_q)", "let hqim = imag(h_q)",
         ], ["hire", "hiim", "hqre", "hqim"])
-        self.session.run(["destroy all"])
+        self.ngspice.run(["destroy all"])
         return complex(values[0], values[1]), complex(values[2], values[3])
 
 
@@ -283,12 +283,12 @@ def main(argv=None):
 
         # signoff's own decks run with these settings; without them the run takes five times as long
         (folder / ".spiceinit").write_text(SPICEINIT)
-        session = Session(deck, folder, folder / "ngspice.log")
+        ngspice = NgspiceProcess(deck, folder, folder / "ngspice.log")
         try:
-            bench = Bench(session, vdd)
+            bench = Bench(ngspice, vdd)
             results = {step: search(bench, program, step) for step in steps}
         finally:
-            status = session.close()
+            status = ngspice.close()
         if status != 0:
             raise MeasureError(f"ngspice exited with {status}")
     except (MeasureError, OSError, ValueError) as error:

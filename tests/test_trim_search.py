@@ -136,7 +136,7 @@ def test_deck_missing_netlist_fails(project, tmp_path):
 
 # pins and the search loop, without ngspice
 
-class RecordingSession:
+class RecordingProcess:
     def __init__(self, gains=()):
         self.commands = []
         self.gains = list(gains)
@@ -152,14 +152,14 @@ class RecordingSession:
 
 
 def test_pins_of_a_step_and_a_code():
-    session = RecordingSession()
-    bench = trim_search.Bench(session, 1.62)
-    session.commands.clear()
+    ngspice = RecordingProcess()
+    bench = trim_search.Bench(ngspice, 1.62)
+    ngspice.commands.clear()
     bench.set_step(2)
-    assert session.commands == ["alter vt1 dc = 1.62", "alter vt2 dc = 1.62", "alter vt3 dc = 0", "alter vt4 dc = 0"]
-    session.commands.clear()
+    assert ngspice.commands == ["alter vt1 dc = 1.62", "alter vt2 dc = 1.62", "alter vt3 dc = 0", "alter vt4 dc = 0"]
+    ngspice.commands.clear()
     bench.set_code(37)
-    assert session.commands == ["alter vtrim0 dc = 1.62", "alter vtrim1 dc = 0", "alter vtrim2 dc = 1.62",
+    assert ngspice.commands == ["alter vtrim0 dc = 1.62", "alter vtrim1 dc = 0", "alter vtrim2 dc = 1.62",
                                 "alter vtrim3 dc = 0", "alter vtrim4 dc = 0", "alter vtrim5 dc = 1.62"]
 
 
@@ -174,20 +174,20 @@ def test_search_passes_each_decision_to_the_logic(monkeypatch):
     monkeypatch.setattr(trim_search, "replay", fake_replay)
     # Q high, low, high, low, low, high; then the final point
     gains = [(1.0, 1.1), (1.0, 0.9), (1.0, 1.05), (1.0, 0.99), (1.0, 0.999), (1.0, 1.001), (1.0, 1.0001)]
-    session = RecordingSession([(complex(i), complex(q)) for i, q in gains])
-    bench = trim_search.Bench(session, 1.8)
+    ngspice = RecordingProcess([(complex(i), complex(q)) for i, q in gains])
+    bench = trim_search.Bench(ngspice, 1.8)
     code, untrimmed, trimmed = trim_search.search(bench, "replay.vvp", 3)
     assert [decisions for _, decisions in calls] == ["", "1", "10", "101", "1010", "10100", "101001"]
     assert all(step == 3 for step, _ in calls)
     assert code == 45
     assert untrimmed == (1.0, 1.1) and trimmed == (1.0, 1.0001)
     assert bench.points == 7
-    assert "alter vt3 dc = 1.8" in session.commands and "alter vt4 dc = 0" in session.commands
+    assert "alter vt3 dc = 1.8" in ngspice.commands and "alter vt4 dc = 0" in ngspice.commands
 
 
 def test_search_needs_mid_scale_first(monkeypatch):
     monkeypatch.setattr(trim_search, "replay", lambda program, step, decisions: 31)
-    bench = trim_search.Bench(RecordingSession([(1.0, 1.0)] * 7), 1.8)
+    bench = trim_search.Bench(RecordingProcess([(1.0, 1.0)] * 7), 1.8)
     with pytest.raises(MeasureError, match="mid-scale"):
         trim_search.search(bench, "replay.vvp", 0)
 
@@ -204,39 +204,39 @@ def test_main_bad_steps(monkeypatch, tmp_path):
     assert trim_search.main(["--steps", "5"]) == 1
 
 
-# one ngspice session
+# one ngspice ngspice
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 
 
 @pytest.fixture
-def rc_session(tmp_path):
+def rc_process(tmp_path):
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    session = trim_search.Session(CASES / "rc.spice", tmp_path, tmp_path / "ngspice.log")
-    yield session
-    session.close()
+    ngspice = trim_search.NgspiceProcess(CASES / "rc.spice", tmp_path, tmp_path / "ngspice.log")
+    yield ngspice
+    ngspice.close()
 
 
-def test_session_reads_an_rc_corner(rc_session):
-    magnitude, phase = rc_session.values(
+def test_ngspice_process_reads_an_rc_corner(rc_process):
+    magnitude, phase = rc_process.values(
         ["ac lin 1 1e6 1e6", "let h = v(out)", "let hmag = mag(h)", "let hph = 180/pi*cph(h)"], ["hmag", "hph"])
     assert magnitude == pytest.approx(1 / math.sqrt(2), rel=1e-6)
     assert phase == pytest.approx(-45, abs=1e-4)
-    magnitude, = rc_session.values(["alter c1 = 318.3098862p", "ac lin 1 1e6 1e6", "let hmag = mag(v(out))"],
+    magnitude, = rc_process.values(["alter c1 = 318.3098862p", "ac lin 1 1e6 1e6", "let hmag = mag(v(out))"],
                                    ["hmag"])
     assert magnitude == pytest.approx(1 / math.sqrt(5), rel=1e-6)
 
 
-def test_session_fails_on_an_unknown_command(rc_session):
+def test_ngspice_process_fails_on_an_unknown_command(rc_process):
     with pytest.raises(MeasureError, match="no such command"):
-        rc_session.run(["frobnicate"])
+        rc_process.run(["frobnicate"])
 
 
-def test_session_fails_on_a_missing_vector(rc_session):
+def test_ngspice_process_fails_on_a_missing_vector(rc_process):
     with pytest.raises(MeasureError):
-        rc_session.values(["ac lin 1 1e6 1e6"], ["nothing"])
+        rc_process.values(["ac lin 1 1e6 1e6"], ["nothing"])
 
 
-def test_session_fails_when_ngspice_ends(rc_session):
+def test_ngspice_process_fails_when_ngspice_ends(rc_process):
     with pytest.raises(MeasureError, match="ended"):
-        rc_session.run(["quit"])
+        rc_process.run(["quit"])

@@ -22,7 +22,7 @@ capacitors at each core output, switched in at the 0 dB and +3 dB codes, hold th
 flat as the high ones over the band. Body-tied lvt source followers in their own p-wells drive the
 mixer. One constant-gm bias on the pair's own device type serves both channels, and the output
 common-mode reference is vdd/4 plus the VGS of a replica follower. The pin buffer ramps the
-switch gates over 40 to 90 ns, so a gain change barely moves the output common mode. Each input
+switch gates over 36 to 70 ns, so a gain change barely moves the output common mode. Each input
 carries a trim_dac, six binary-weighted res_high_po strings across the pins with pfet_01v8_lvt
 switches at their midpoints. I's is held at mid-scale and Q's takes trim[5:0].
 
@@ -39,54 +39,61 @@ switches at their midpoints. I's is held at mid-scale and Q's takes trim[5:0].
 ## Results
 
 The datasheet (`doc/datasheet.rst`) gives every row with its minimum, typical and maximum over
-the corners, the schematic and the extracted array side by side, the error budget against the
-runs, and what an integrator needs beyond the rows (input impedance, output noise, supply
-current, the outputs at power-up). The table below is the worst of each row from `signoff run
-signoff/iqvga.toml` on commit 9f271c3 (2026-12-20), with the gain array drawn and extracted
-(capacitance only), every other cell as its schematic, and Q's trim at mid-scale. *Model* marks a
-figure of the Verilog-A channel model.
+the corners, the schematic and the extracted array side by side, the gain over the band, the
+error budget against the runs with the random error split by block, and what an integrator needs
+beyond the rows (input impedance, output noise, supply current, the outputs at power-up). The
+table below is the worst of each row from `signoff run signoff/iqvga.toml` in `.ci/run` on a clean
+clone of commit 4f2de90 (2026-12-20), with the gain array drawn and extracted (capacitance only),
+every other cell as its schematic, and Q's trim at mid-scale. *Model* marks a figure of the
+Verilog-A channel model.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Image rejection at 100 MHz, every step, 30 samples | at least 35 dBc | 35.91 dBc | ss_hot, sample 24 | met, 0.9 dB margin |
-| Image rejection without mismatch (irr_systematic, project row) | at least 49 dBc | 57.50 dBc | ss_cold | met |
-| -3 dB bandwidth at +12 dB | at least 300 MHz | 462.6 MHz | ss_cold | met |
-| Each 3 dB step at 100 MHz | 2.5 to 3.5 dB | 2.519 to 3.221 dB | ss_hot, ff_cold | met, 0.02 dB margin |
-| Gain at 100 MHz, reported | none | -0.69 to 11.62 dB | ss_hot, ff_cold | reported |
-| HD3 at 0.5 Vppd, 20 MHz | at most -40 dBc | -45.74 dBc | ss_hot | met |
-| Gain change, load 200 to 400 fF | at most 0.2 dB | 0.0081 dB | ss_cold | met |
-| Phase change, load 200 to 400 fF | at most 2 deg | 0.709 deg | ss_hot | met |
-| Power | at most 18 mW at tt | 14.75 mW | tt | met |
-| Whole circuit from power-up, image rejection, tt | at least 35 dBc | 71.49 dBc | tt | met |
-| Whole circuit from power-up, image rejection | at least 35 dBc | 70.75 dBc | ss_cold | met |
-| Whole circuit, 5 samples a corner (function_mismatch, project row) | at least 35 dBc | 41.39 dBc | ss_hot, sample 5 | met |
-| Whole circuit, steps at 20 MHz (function_step, project row) | 2.5 to 3.5 dB | 3.687 dB | ff_cold | missed, pending |
-| Output common mode | 0.3 to 0.7 V | 0.413 to 0.493 V | ss_hot, ff_cold | met |
-| CMFB phase margin | at least 60 deg | 76.45 deg | ff_cold | met |
-| Bias settling after 1 us and 1 ms ramps | at most 10 us | 0.201 us | ss_cold | met |
-| *Model* against the transistors, gain at 100 MHz | at most 0.25 dB | 0.0066 dB | ss_hot | met |
-| *Model* image rejection 1 to 200 MHz, tt, 30 samples (stretch) | at least 40 dBc | 41.08 dBc | tt, sample 6 | met |
-| Image rejection after trim, tt, 30 samples (trim_irr, project row) | at least 50 dBc | 52.87 dBc | tt, sample 27 | met |
-| Image rejection after trim, 5 samples at each other corner (trim_irr_corners, project row) | at least 50 dBc | 52.05 dBc | ss_hot, sample 5 | met |
-| trim_sar bench, failed checks | 0 | 0 of 359 | | met |
+| Image rejection at 100 MHz, every step, 30 samples | at least 35 dBc | 50.04 dBc | ss_hot, sample 2 | met, 15.0 dB margin |
+| The same held 3 dB above the row (irr_margin, project row) | at least 38 dBc | 50.04 dBc | ss_hot, sample 2 | met |
+| Image rejection without mismatch (irr_systematic, project row) | at least 49 dBc | 61.78 dBc | ss_hot | met |
+| -3 dB bandwidth at +12 dB | at least 300 MHz | 533.2 MHz | ss_hot | met |
+| Each 3 dB step at 100 MHz | 2.5 to 3.5 dB | 2.883 to 3.189 dB | ss_cold, ff_hot | met |
+| Each 3 dB step from 1 to 200 MHz (step_band, project row) | 2.5 to 3.5 dB | 2.772 to 3.199 dB | ss_cold, ff_hot | met |
+| Gain of each code from 1 to 200 MHz, greatest less least (flatness, project row) | at most 1.0 dB | 0.517 dB | ss_hot, +12 dB | met |
+| Gain at 100 MHz, reported | none | -0.92 to 12.08 dB | ss_hot, ff_cold | reported |
+| HD3 at 0.5 Vppd, 20 MHz | at most -40 dBc | -46.39 dBc | ss_cold | met |
+| Gain change, load 200 to 400 fF | at most 0.2 dB | 0.0032 dB | ss_cold | met |
+| Phase change, load 200 to 400 fF | at most 2 deg | 0.702 deg | ss_hot | met |
+| Power | at most 18 mW at tt | 14.15 mW | tt | met |
+| Whole circuit from power-up, image rejection, tt | at least 35 dBc | 76.97 dBc | tt | met |
+| Whole circuit from power-up, image rejection | at least 35 dBc | 73.17 dBc | ss_hot | met |
+| Whole circuit, 5 samples a corner (function_mismatch, project row) | at least 35 dBc | 49.06 dBc | ss_hot, sample 2 | met |
+| Whole circuit, steps at 20 MHz (function_step, project row) | 2.5 to 3.5 dB | 2.887 to 3.172 dB | ss_cold, ff_hot | met |
+| Output common-mode excursion at a pin edge (gain_change_cm, project row) | at most 20 mV | 10.99 mV | ss_hot | met |
+| Output common mode | 0.3 to 0.7 V | 0.412 to 0.505 V | ss_hot, ff_cold | met |
+| Output common mode after the supply ramps (startup_cm, project row) | 0.3 to 0.7 V | 0.412 to 0.505 V | ss_hot, ff_cold | met |
+| CMFB phase margin | at least 60 deg | 72.51 deg | ff_cold | met |
+| Bias settling after 1 us and 1 ms ramps | at most 10 us | 0.578 us | ss_hot | met |
+| *Model* against the transistors, gain at 100 MHz | at most 0.25 dB | 0.0024 dB | ss_cold | met |
+| *Model* image rejection 1 to 200 MHz, tt, 30 samples (stretch) | at least 40 dBc | 47.37 dBc | tt, sample 30 | met |
+| Image rejection after trim, tt, 30 samples (trim_irr, project row) | at least 50 dBc | 59.55 dBc | tt, sample 1 | met |
+| Image rejection after trim, 5 samples at each other corner (trim_irr_corners, project row) | at least 50 dBc | 58.16 dBc | ss_hot, sample 1 | met |
+| trim_sar bench, failed checks | 0 | 0 of 406 | | met |
 | trim_sar outputs unknown after reset | 0 | 0 | | met |
-| trim_sar flow: violations, setup and hold slack (slow and fast, 5 % derate) | 0, at least 0, at least 0 | 0, 9.885 ns, 0.232 ns | | met |
+| trim_sar flow: violations, setup and hold slack (slow and fast, 5 % derate) | 0, at least 0, at least 0 | 0, 6.014 ns, 0.212 ns | | met |
 
-The last line of that run was SIGNOFF OPEN, with function_step the one item that failed, and all
-three planted faults caught. `signoff run signoff/gain_array.toml` judges the drawn array alone
-(zero DRC errors in Magic and KLayout, an LVS match, and the locked array_irr row, 42.06 dBc at worst over 30 samples at tt, on commit 0f00b4f)
-and ends SIGNOFF PASS. The open items are in `signoff/pending`, which CI prints: the first step
-at 20 MHz (three attempts in `doc/design_notes.rst`), and a record outside CI in which two of 30
-samples at ss_hot stay below the trimmed target of 50 dBc (48.85 and 49.38 dBc), limited by a
-phase error that an amplitude trim cannot remove.
+The last line of that run was SIGNOFF PASS, with all three planted faults caught. `signoff run
+signoff/gain_array.toml` judges the drawn array alone (zero DRC errors in Magic and KLayout, an
+LVS match, and the locked array_irr row, 53.29 dBc at worst over 30 samples at tt) and ended
+SIGNOFF PASS in the same run, its planted fault caught. The whole `.ci/run` took 21 min 16 s on 8
+cores and 147 CPU-minutes. Outside CI, the trim search over 30 samples at ss_hot (`make
+trim-record CORNER=ss_hot`) leaves every part at 56.48 dBc or more, and the six crossed corners
+of `make crossed` hold every row of the short benches (HD3 -45.35 dBc at worst). The plan's own
+targets that the design does not meet are in `signoff/pending`, which CI prints.
 
-The figures above are from the first gain plan's array. The array of the second gain plan is
-drawn by `layout/gain_array.py` from the strings and loads that it reads in
+The gain array is drawn by `layout/gain_array.py` from the strings and loads that it reads in
 `netlist/gain_array.spice` (200.0 by 296.1 um, 340 units of which 92 are dummies,
 `doc/gain_array.png`). Each channel's input pair is split into two rows, one under the array and
-one over it, and met5 spines carry each source between them. The script prints the effective
-series resistance that the straps add to each source at +12 dB, 0.47 to 0.50 ohm against the
-limit of 1 % of R_S4/2 (0.53 ohm), and 0.0024 ohm at most between I and Q.
+one over it, and met5 spines carry each source between them. Q's wiring is the mirror image of
+I's. The script prints the effective series resistance that the straps add to each source at
++12 dB, 0.47 to 0.50 ohm against the limit of 1 % of R_S4/2 (0.53 ohm), and 0.0024 ohm at most
+between I and Q.
 
 ## Gain trim
 
@@ -125,8 +132,9 @@ the 50 ohm resistors to the differential output at the mixer load is
            x follower_gain (1 + s/wfz) / (1 + s/(follower_q wf0) + s^2/wf0^2)
 
 for code k. The first zero of the core is the degeneration zero (the source capacitance across
-R_S/2, at about 170 MHz at the 0 dB code), the pole near 550 MHz is the core output, and the
-pair and the second zero take up what lies above 1 GHz. Each pole and zero is realised with an
+R_S/2, 415 to 445 MHz at the 0 dB code at tt), the pole of 390 to 740 MHz is the core output,
+lowest at the two codes whose switched capacitors are in, and the pair and the second zero take
+up what lies above 1 GHz. Each pole and zero is realised with an
 internal node and `ddt`. The input draws no current and the output is ideal, since the mixer
 load is already in the parameters.
 
@@ -174,14 +182,14 @@ rejection.
 ## Planted faults
 
 Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must
-make its row fail. The figures are from the faults check of `.ci/run` on commit 1f92828.
+make its row fail. The figures are from the faults check of `.ci/run` on commit 4f2de90.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| no_startup_injector | The bias's start-up injector commented out | startup (20 us at ss_cold and ff_cold) |
-| cross_channel_load_unit | One R_L string of I drawn to Q's centre tap (layout) | LVS of gain_array |
-| load_bias_pins_swapped | Q's load gets vbo and vcmref swapped in the top level | model_agreement (19.2 to 23.9 dB over the corners, against 0.0036 to 0.0066 dB) |
-| lsb_lost | trim_sar stores its code before the last decision | trim_logic (57 failed checks) |
+| no_startup_injector | The bias's start-up injector commented out | startup (20 us at ss_cold, against at most 0.58 us) |
+| cross_channel_load_unit | One R_L leg of I drawn to Q's centre tap (layout) | LVS of gain_array |
+| load_bias_pins_swapped | Q's load gets vbo and vcmref swapped in the top level | model_agreement (18.3 to 22.5 dB over the corners, against 0.0011 to 0.0024 dB) |
+| lsb_lost | trim_sar stores its code before the last decision | trim_logic (61 failed checks) |
 
 ## Getting started
 
@@ -190,7 +198,7 @@ with the OpenROAD flow scripts under `$FLOW_HOME`, Magic, netgen, KLayout, the S
 `$PDK_ROOT` and `signoff` installed), each of these commands does its own set-up:
 
 ```
-make sim      # the function bench at tt without mismatch: gain, image rejection and output common mode per code
+make sim      # the function bench at tt without mismatch: gain, image rejection, output common mode and its excursion at each pin edge, per code
 make check    # the model and pytest, the drawn array, then signoff run on every configuration in signoff/
 ```
 
@@ -199,11 +207,16 @@ long records. `make datasheet`, after a whole `signoff run signoff/iqvga.toml`, 
 bench at every corner and redraws the datasheet's plots and tables. `make flow` runs trim_sar
 through the OpenROAD flow alone, and `make trim-record CORNER=ss_hot` runs the trim search over
 30 samples at one corner. `make error-split CORNER=ss_hot` splits the random I/Q amplitude and
-phase error of the irr bench by block (`measure/error_split.py`, 30 samples, about 75 CPU minutes
-and 40 minutes on two cores, outside CI) and writes its table to
-`build/error_split/ss_hot/table.md`. `make sizing` rebuilds the gm/ID tables and prints the sizing
-(`sizing/size.py`), the resistor unit check, the follower's AC run and the trim DAC's Ron/R per
-bit (`sizing/trim_switch.py`). `make layout` draws the gain array into
+phase error of the irr bench by block (`measure/error_split.py`, 30 samples, 35 to 75 CPU-minutes,
+outside CI; `SIM_CORES` sets the cores) and writes its table to
+`build/error_split/ss_hot/table.md`. `make crossed` runs the short benches once at six crossed
+corners (`signoff/crossed/iqvga_crossed.toml`). `make sizing` rebuilds the gm/ID tables and
+prints the resistor unit check, the follower's AC run, the trim DAC's Ron/R per bit
+(`sizing/trim_switch.py`) and the gain plan (`sizing/size.py`): at every corner T at each code,
+R_out, r_op against R_L/2, the capacitance on each pair source part by part, each code's rise from
+10 to 200 MHz, the tail's r_o against R_S0/2, the core output pole, the CMFB crossover against
+the common-mode pole and the straps' effective resistance, each from the plan's expression beside
+one channel in ngspice with the extracted array's wiring, and the segments solved at 10 MHz. `make layout` draws the gain array into
 `build/gds/gain_array.gds` and prints the I-Q difference of its source straps and the effective
 series resistance that they add to each source, and `make plot` redraws `doc/gain_array.png`
 from it.
@@ -224,8 +237,8 @@ that everything that failed is on the pending list in `signoff/pending`.
 | `model/` | The Verilog-A channel model |
 | `rtl/` | trim_sar, the gain-trim search logic |
 | `flow/` | The OpenROAD flow script of trim_sar, with its configuration and constraints |
-| `measure/` | FFT harmonics, image rejection from I and Q waveforms, the start-up figure, the post scripts of the hd3, function, startup and datasheet benches, the model bench with its fits and long records, the trim search bench, and the flow's report reader |
-| `sizing/` | gm/ID sweeps and tables, the resistor unit check, the follower AC run, the budget solver, and the trim switch sizing |
+| `measure/` | FFT harmonics, image rejection from I and Q waveforms, the start-up figure, the post scripts of the ac, hd3, function, startup and datasheet benches, the model bench with its fits and long records, the trim search bench, the random error split by block, and the flow's report reader |
+| `sizing/` | gm/ID sweeps and tables, the resistor unit check, the follower AC run, the gain plan, and the trim switch sizing |
 | `layout/` | The gdstk script of the gain array and the script of its plot |
 | `signoff/` | The sign-off configurations (the whole IP, and the drawn array), the locked limits and the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
