@@ -599,6 +599,10 @@ random amplitude error, as both come from the spread of the core output's resist
 and we expect the load's output resistance (only 0.8 times R_L/2 at ss_hot) to be the largest
 part of it. A longer load that raises r_op would cut both, at the cost of bandwidth. The 30-sample
 ss_hot run is ``make trim-record CORNER=ss_hot``, outside CI, and its result is in the datasheet.
+The split by block later showed that the CMFB amplifier's offset, not the load, set both errors
+(entry "The random I/Q error at ss_hot: the CMFB amplifier, not the load"). On the second gain
+plan's circuit, with that amplifier sized for offset, the same record (commit 4440ac8) leaves every
+one of the 30 parts at 56.48 dBc or more after trim.
 
 Crossed corners: HD3 at ss_hot with low resistors
 -------------------------------------------------
@@ -611,9 +615,10 @@ row holds there but one. At ss, 95 C, 1.62 V with low resistors HD3 at the 0 dB 
 -39.08 dBc against the limit of -40 dBc, with only 46 mV of tail VDS - VDSAT at the signal's
 trough. The constant-gm bias raises every current as the resistors fall, the pair sources sit
 lower, and the slow hot tails run out of headroom at the 0 dB swing. The next worst crossing is
-ff at 95 C and 1.62 V with low passives (-44.78 dBc). It is not mended and stands in
-``signoff/pending``. A wider tail (lower VDSAT) or a bias that tracks the resistors less would
-restore the margin.
+ff at 95 C and 1.62 V with low passives (-44.78 dBc). A wider tail (lower VDSAT) or a bias that
+tracks the resistors less would restore the margin. The second gain plan's circuit was not sized
+for this corner, but ``make crossed`` on commit 4f2de90 reads -45.35 dBc there, with 81 mV of
+tail VDS - VDSAT at the trough, and every row of the short benches holds at all six crossings.
 
 The second array: strap resistance of the first drawing
 -------------------------------------------------------
