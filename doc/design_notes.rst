@@ -719,17 +719,17 @@ plan's switches, 2.6 times wider, would lift it further.
 
 The pin buffer now drives each gate line from an inverter through 10 kohm of res_high_po into
 a 1 pF MIM capacitor, an RC of about 12 ns at tt, so that the charge arrives over tens of
-nanoseconds. The MIM carries most of the line's capacitance (today's switches and wiring are
-0.17 to 0.27 pF a line), so a gate load three times today's slows the edge by about 1.3 and
+nanoseconds. The MIM carries most of the line's capacitance (the first circuit's switches and
+wiring were 0.17 to 0.27 pF a line), so a gate load three times that slows the edge by about 1.3 and
 not 3. The driver's on-resistance (0.2 to 0.46 kohm) stays under 5 % of the resistor, so the
 edge follows the passives' corners more than the MOS corner. ``bench/pin_edges.spice`` drives
-the buffer alone into each line's switches, at today's width and at three times it, with the
+the buffer alone into each line's switches, at the first circuit's width and at three times it, with the
 array's extracted wiring (``signoff sim signoff/iqvga.toml pin_edges --corner C``, commit
 93ad944):
 
 =========  =========================  =========================  ===========================
-Corner     10 to 90 % edges, today's  10 to 90 % edges, three    Pin edge to within 1 % of
-           load (ns)                  times the load (ns)        the rail, three times (ns)
+Corner     10 to 90 % edges, first    10 to 90 % edges, three    Pin edge to within 1 % of
+           circuit's load (ns)        times the load (ns)        the rail, three times (ns)
 =========  =========================  =========================  ===========================
 tt         24.7 to 27.2               30.4 to 37.3               63.6 to 80.0
 ss_cold    29.8 to 32.6               35.8 to 43.1               75.3 to 93.1
@@ -752,8 +752,10 @@ ss_hot and 106.8 mV at ff_cold before (``signoff sim signoff/iqvga.toml function
 --samples 0``, commits d325767 with the new post script, 93ad944 and 02d8b8c; ff_cold with the
 replica diode of the next entry changed in a scratch copy). The static figures did not move:
 at tt the largest changes are 0.0024 dB of image rejection (at 75 dBc) and 0.015 mV of load
-margin. The gate load three times today's was run only in ``bench/pin_edges.spice``, not in
-the whole circuit.
+margin. The gate load three times the first circuit's was run only in ``bench/pin_edges.spice``, not in
+the whole circuit. The bench now carries the second gain plan's gate load and the switched
+poles' pfets, and with the 20 kohm resistor (entry "The second plan: gain change with the wider
+switches") its edges are 36 to 70 ns.
 
 The replica's well diode stalls the function bench at ff_cold
 -------------------------------------------------------------

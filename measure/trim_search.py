@@ -281,7 +281,7 @@ def main(argv=None):
         deck.write_text(compose_deck(title, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), extra))
         program = compile_replay(folder)
 
-        # signoff's own decks run with these settings; without them the run takes five times as long
+        # the settings of signoff's own decks, so that this run reads the netlist as theirs do
         (folder / ".spiceinit").write_text(SPICEINIT)
         ngspice = NgspiceProcess(deck, folder, folder / "ngspice.log")
         try:

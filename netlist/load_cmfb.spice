@@ -37,7 +37,7 @@ xcc zc vdd sky130_fd_pr__cap_mim_m3_1 w=66 l=66
 * At the low codes T is high, and the pair sources' capacitance lifts the gain toward 200 MHz
 * while the top codes fall with the core output's own pole. A pole switched in at the 0 dB
 * code (a and b) and at +3 dB (b alone) makes every code fall alike, so the steps hold over
-* the band. Each switch is on while its pin is low; Ron about 0.15 kohm is small against the
+* the band. Each switch is on while its pin is low; Ron of 0.14 to 0.24 kohm is small against the
 * capacitors' 4 to 8 kohm at 200 MHz.
 xcap dp pa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcan dn na sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -59,10 +59,6 @@ def steps_db(gains):
     return [high - low for low, high in zip(levels, levels[1:])]
 
 
-def verdict(ok):
-    return "meets" if ok else "misses"
-
-
 def spice_number(text):
     """Value of a SPICE number such as 5.5e-15, 5.5f or 12fF."""
     lowered = text.lower()
@@ -269,7 +265,7 @@ def read_design():
 
 # one channel in ngspice
 
-QUANTITIES = ("id", "gm", "gds", "gmbs", "vdsat", "vds", "capbd", "capbs", "cgd", "cgs", "cgdo", "cgso")
+QUANTITIES = ("id", "gm", "gds", "gmbs", "vdsat", "capbd", "capbs", "cgd", "cgs", "cgdo", "cgso")
 
 
 def device(path, kind, quantity):
@@ -389,28 +385,27 @@ def simulate_channel(design, corner, wiring):
                     raise RuntimeError(f"{corner}: trace {trace} missing from the operating point")
                 values[quantity] = float(op[trace][0])
             table[label] = values
-        for node in ("xcore.sp", "dp", "vcmref", "outp", "vdd"):
+        for node in ("xcore.sp", "dp"):
             if f"v({node})" not in op:
                 raise RuntimeError(f"{corner}: node {node} missing from the operating point")
             table[node] = float(op[f"v({node})"][0])
         return table
 
     gains = []
-    poly = mim = None
     for code in range(CODES):
         ac = data[f"ac{code}"]
-        frequency = ac["frequency"].real
-        output = ac["v(outp)"] - ac["v(outn)"]
-        source = ac["v(sp)"] - ac["v(sn)"]
-        points = [float(value) for value in frequency]
+        points = [float(value.real) for value in ac["frequency"]]
         if not (math.isclose(points[0], SOLVE) and math.isclose(points[-1], BAND_TOP)):
             raise RuntimeError(f"{corner}: ac runs from {points[0]:g} to {points[-1]:g} Hz, "
                                f"not {SOLVE:g} to {BAND_TOP:g} Hz")
-        gains.append({SOLVE: output[0], BAND_TOP: output[-1] / source[-1] * source[0] / source[0]})
-        gains[-1][SOLVE] = output[0] / source[0]
-        omega = 2 * math.pi * frequency[0].real
-        poly = abs(ac["i(vpoly)"][0].imag) / omega
-        mim = [abs(ac[f"i(vmim{index})"][0].imag) / omega for index in range(len(POLES))]
+        gain = (ac["v(outp)"] - ac["v(outn)"]) / (ac["v(sp)"] - ac["v(sn)"])
+        gains.append({SOLVE: gain[0], BAND_TOP: gain[-1]})
+
+    # the lone poly unit and MIM copies draw i = j omega C at 1 V
+    first = data["ac0"]
+    omega = 2 * math.pi * SOLVE
+    poly = abs(first["i(vpoly)"][0].imag) / omega
+    mim = [abs(first[f"i(vmim{index})"][0].imag) / omega for index in range(len(POLES))]
 
     # return ratio from the voltage and the current injection
     voltage = -data["loop_v"]["v(tap)"] / data["loop_v"]["v(ota)"]
@@ -441,7 +436,6 @@ class Terms:
     unit: float
     current: float
     source: float
-    vcmref: float
     gm: float
     n: float
     pair_ro: float
@@ -449,7 +443,6 @@ class Terms:
     tail_vdsat: float
     load_ro: float
     load_vsd: float
-    load_vdsat: float
     follower_gain: float
     switch_ron: dict
     # capacitances at each pair source
@@ -497,9 +490,9 @@ def channel_terms(design, corner, channel, wiring):
     }
     return Terms(
         corner=corner, unit=head + body, current=abs(tail["id"]), source=low["xcore.sp"],
-        vcmref=low["vcmref"], gm=pair["gm"], n=1 + pair["gmbs"] / pair["gm"], pair_ro=1 / pair["gds"],
+        gm=pair["gm"], n=1 + pair["gmbs"] / pair["gm"], pair_ro=1 / pair["gds"],
         tail_ro=1 / tail["gds"], tail_vdsat=abs(tail["vdsat"]), load_ro=load_ro,
-        load_vsd=vdd - low["dp"], load_vdsat=max(abs(fixed["vdsat"]), abs(controlled["vdsat"])),
+        load_vsd=vdd - low["dp"],
         follower_gain=follower_gain, switch_ron=switch_ron,
         tail_cap=tail["capbd"] + overlap(tail), source_junction=pair["capbs"],
         wiring_source=sum(wiring[net] for net in SOURCE_NETS) / len(SOURCE_NETS),

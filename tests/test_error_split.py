@@ -68,12 +68,12 @@ def replace_first(old, new):
     lambda lines: [],
     lambda lines: [line for line in lines if not line.startswith("phase_error_deg")],
     drop_first("amp_error_db"),
-    lambda lines: lines[:-40],
+    lambda lines: lines[:-4],
     lambda lines: lines + ["irr_db = 50", "amp_error_db = 0.1", "phase_error_deg = 0.1"],
     replace_first("-1.864056014e-02", "nan"),
     replace_first("-1.864056014e-02", "-1.86e-02x"),
     replace_first("amp_error_db", "phase_error_deg"),
-    lambda lines: lines[:90] + ["Error: no such vector h_q"] + lines[90:],
+    lambda lines: lines[:20] + ["Error: no such vector h_q"] + lines[20:],
 ])
 def test_irr_log_garbled_fails(tmp_path, edit):
     with pytest.raises(MeasureError):

@@ -67,36 +67,35 @@ def test_sweep_short_of_the_band_fails():
         flatness(points, np.zeros_like(points), 1e6, 200e6)
 
 
-def test_missing_code_fails(tmp_path, run):
-    make_ac_cases.write_ac_folder(tmp_path, codes=(0, 1, 2, 4))
-    code, printed, errors = run(tmp_path)
-    assert code != 0 and not printed
-    assert "ac_c3.dat: no such file" in errors
+def drop_code_3(folder):
+    (folder / "ac_c3.dat").unlink()
 
 
-def test_frequency_grids_that_differ_fail(tmp_path, run):
-    make_ac_cases.write_ac_folder(tmp_path, codes=(0, 1))
-    make_ac_cases.write_ac_folder(tmp_path, codes=(2, 3, 4), frequencies=make_ac_cases.frequency()[1:])
-    code, printed, errors = run(tmp_path)
-    assert code != 0 and not printed
-    assert "ac_c2.dat: frequency points differ" in errors
+def shift_grid_from_code_2(folder):
+    make_ac_cases.write_ac_folder(folder, codes=(2, 3, 4), frequencies=make_ac_cases.frequency()[1:])
 
 
-def test_garbled_sweep_fails(tmp_path, run):
-    make_ac_cases.write_ac_folder(tmp_path)
-    path = tmp_path / "ac_c1.dat"
+def garble_a_number(folder):
+    path = folder / "ac_c1.dat"
     lines = path.read_text().splitlines()
     lines[5] = lines[5].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
-    code, printed, errors = run(tmp_path)
-    assert code != 0 and not printed
-    assert "ac_c1.dat" in errors
 
 
-def test_missing_gain_column_fails(tmp_path, run):
-    make_ac_cases.write_ac_folder(tmp_path)
-    path = tmp_path / "ac_c0.dat"
+def rename_gain_column(folder):
+    path = folder / "ac_c0.dat"
     path.write_text(path.read_text().replace("h_q", "h_x"))
+
+
+@pytest.mark.parametrize("damage, message", [
+    (drop_code_3, "ac_c3.dat: no such file"),
+    (shift_grid_from_code_2, "ac_c2.dat: frequency points differ"),
+    (garble_a_number, "ac_c1.dat"),
+    (rename_gain_column, "no column h_q"),
+])
+def test_damaged_sweeps_fail(tmp_path, run, damage, message):
+    make_ac_cases.write_ac_folder(tmp_path)
+    damage(tmp_path)
     code, printed, errors = run(tmp_path)
     assert code != 0 and not printed
-    assert "no column h_q" in errors
+    assert message in errors

@@ -318,8 +318,8 @@ def plan_terms(design, **overrides):
     """Terms of one corner with round numbers near the design's tt values."""
     paths = [string.path for segment in design.segments for string in segment]
     values = dict(
-        corner="tt", unit=500.0, current=1e-3, source=0.38, vcmref=1.1, gm=16e-3, n=1.14, pair_ro=5e3,
-        tail_ro=6.5e3, tail_vdsat=0.12, load_ro=5e3, load_vsd=0.7, load_vdsat=0.3, follower_gain=0.9,
+        corner="tt", unit=500.0, current=1e-3, source=0.38, gm=16e-3, n=1.14, pair_ro=5e3,
+        tail_ro=6.5e3, tail_vdsat=0.12, load_ro=5e3, load_vsd=0.7, follower_gain=0.9,
         switch_ron={path: 0.05 * 2 * 500 * string.units for path, string in
                     zip(paths, [s for segment in design.segments for s in segment])},
         tail_cap=230e-15, source_junction=130e-15, wiring_source=150e-15,
