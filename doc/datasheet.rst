@@ -64,9 +64,12 @@ name, so both channels still move together, but only the five thermometer codes 
 trim_sar picks the stored code by the number of pins high, so t1 and t3 high get the code that
 was found for t1 and t2 (S0, S1 and S2 on, where this code has S3 in place of S2). No pin powers
 the IP down. A gain change ramps the switch gates over 36 to 70 ns (10 to 90 %), so the output
-common mode moves by at most 11 mV within 100 ns of a pin edge. The function bench takes each
-code's gain from 0.2 us after its edge. The trim pins move only Q's shunt. I's DAC is held at mid-scale inside the IP, so that
-both inputs carry the same load.
+common mode moves by at most 11 mV within 100 ns of a rising pin edge (a step up). A falling pin
+edge (a step down) moves it by several times more, because the switched-pole capacitors' plates
+float while their pin is high, and fails the 20 mV of the gain_change_cm row. The function bench
+makes rising edges only, and the falling edges stand in ``signoff/pending``. It takes each
+code's gain from 0.2 us after its edge. The trim pins move only Q's shunt. I's DAC is held at
+mid-scale inside the IP, so that both inputs carry the same load.
 
 trim_sar, the search logic, is delivered as RTL, which the kit's stock flow places and routes on
 sky130_fd_sc_hd (``make flow``). In the sign-off run it came to 303 cells and 3194 um2 of design
@@ -174,7 +177,7 @@ value and where it fell.
      - -64.51
      - -59.13 to -52.34
      - -46.39
-     - -46.39 (ss_cold, 0 dB)
+     - -46.39 (ss_cold, +12 dB)
      - -46.48 (ss_cold)
    * - Gain change, load 200 to 400 fF a side
      - <= 0.2 dB
@@ -225,7 +228,7 @@ value and where it fell.
      - 3.172
      - 3.172 (ff_hot, +9 to +12 dB)
      - 3.169 (ff_hot)
-   * - Output common-mode excursion within 100 ns of a pin edge (gain_change_cm, project row)
+   * - Output common-mode excursion within 100 ns of a rising pin edge (gain_change_cm, project row)
      - <= 20 mV
      - 6.64
      - 8.68
@@ -356,22 +359,28 @@ Gain trim
 Q's trim DAC is six binary-weighted res_high_po strings across Q's inputs, each split at a
 pfet_01v8_lvt switch in its own n-well tied to the midpoint, so each switch sees 1.05 V of VSG with
 no body effect at every corner. I carries the same cell held at 100000. The shunt attenuates the
-channel by 1/(1 + 100 ohm x G), so the LSB is 0.1 % of gain and the span about 6 %.
+channel by 1/(1 + 100 ohm x G), so the span about mid-scale is one-sided. Code 000000 gives
+back the whole mid-scale loss, while code 111111 adds only the full-scale loss less the
+mid-scale loss, about a tenth less, since each added unit of conductance takes off less gain
+than the one before.
 
 ==========================================  =============================================================
 LSB (tt; ss_hot to ff_cold)                  13.97 uS, 0.14 % (11.94 to 16.66 uS)
-Span about mid-scale                         +-4.5 % at tt, +-3.8 % at ss_hot
+Q's gain at 000000 and 111111, from 100000   +4.5 % and -4.0 % at tt, +3.8 % and -3.4 % at ss_hot
 Least step between codes                     0.93 LSB (ss_cold)
 Ron/R of the switches                        4.4 to 4.9 % at tt, at most 5.3 % at any corner
 Gain loss at mid-scale, both channels        0.380 dB at tt (0.326 at ss_hot to 0.452 dB at ff_cold)
+Gain loss at full scale                      0.733 dB at tt, 0.630 dB at ss_hot
 Codes found over all samples and steps       26 to 37
 ==========================================  =============================================================
 
-The figures of the first five lines are from ``python3 sizing/trim_switch.py`` on commit 9f271c3
-(the DAC has not changed since), and the codes from the trim search bench of the sign-off run. The
-code also moves Q's phase a little, since an off switch's gate and well hang on its string's
-midpoint. On the first, narrower DAC a scratch AC sweep of all 64 codes at tt moved it by -0.20 to
-+0.25 deg. The sweep was not repeated on the present DAC, whose switches are 1.4 times wider.
+The figures of the first six lines are from ``python3 sizing/trim_switch.py`` on commit 9f271c3
+(the DAC has not changed since, and the script prints the same on commit 92732fb). The gains at
+the two end codes follow from its mid-scale and full-scale losses. The codes come from the trim
+search bench of the sign-off run. The code also moves Q's phase a little, since an off switch's
+gate and well hang on its string's midpoint. On the first, narrower DAC a scratch AC sweep of
+all 64 codes at tt moved it by -0.20 to +0.25 deg. The sweep was not repeated on the present
+DAC, whose switches are 1.4 times wider.
 
 The trim search bench runs the project's trim_sar in Icarus for every decision and the whole IP in
 ngspice for every trial point (35 AC points a run). The spread over the samples falls as follows.

@@ -580,29 +580,29 @@ and after), and the schematic then meets the row at every corner (0.0006 to 0.00
 Gain trim: range and the phase error at ss_hot
 ----------------------------------------------
 
-With an LSB of 10 uS at tt the trim spans +-3.2 % around mid-scale at tt, but only +-2.7 % at
-ss_hot, where the res_high_po strings are 15 % high. The random amplitude error at ss_hot is
-1.03 % (sigma of the I/Q difference over 30 samples, against 0.44 % in the plan), so the worst of
-30 samples (sample 24, -0.26 dB and +0.60 deg before trim) needs 3.1 % of correction. The search
-ran into code 0 and left 48.1 dBc. The trim_irr_corners row, with 5 samples at ss_hot, did not see
-it; a run of the trim bench with 30 samples at ss_hot did (``signoff sim signoff/iqvga.toml trim
---corner ss_hot --samples 30``, commit 6d811b8).
+With an LSB of 10 uS at tt, code 000000 raises Q's gain above mid-scale by 3.2 % at tt, but only
+by 2.7 % at ss_hot, where the res_high_po strings are 15 % high. The random amplitude error at
+ss_hot is 1.03 % (sigma of the I/Q difference over 30 samples, against 0.44 % in the plan), so the
+worst of 30 samples (sample 24, -0.26 dB and +0.60 deg before trim) needs 3.1 % of correction. The
+search ran into code 0 and left 48.1 dBc. The trim_irr_corners row, with 5 samples at ss_hot, did
+not see it; a run of the trim bench with 30 samples at ss_hot did (``signoff sim
+signoff/iqvga.toml trim --corner ss_hot --samples 30``, commit 6d811b8).
 
 Every string's conductance and every switch's width were raised by 1.4, so the LSB is 14 uS at tt
-and 11.9 uS at ss_hot, the span at ss_hot is +-3.8 %, and mid-scale now costs 0.38 dB of gain in
-both channels (0.33 to 0.45 dB over the corners). The same 30-sample run (commit 9f271c3) then
-finds codes 5 to 8 for sample 24, well inside the range, and trims its amplitude error to under
-0.01 dB. Two samples still end below 50 dBc, 48.9 dBc (sample 24) and 49.4 dBc (sample 27), because
-0.41 and 0.36 deg of phase error are left, and an amplitude trim cannot remove phase. The random
-phase error at ss_hot is 0.19 deg (sigma), three times the plan's 0.06 deg. It grows with the
-random amplitude error, as both come from the spread of the core output's resistance and pole,
-and we expect the load's output resistance (only 0.8 times R_L/2 at ss_hot) to be the largest
-part of it. A longer load that raises r_op would cut both, at the cost of bandwidth. The 30-sample
-ss_hot run is ``make trim-record CORNER=ss_hot``, outside CI, and its result is in the datasheet.
-The split by block later showed that the CMFB amplifier's offset, not the load, set both errors
-(entry "The random I/Q error at ss_hot: the CMFB amplifier, not the load"). On the second gain
-plan's circuit, with that amplifier sized for offset, the same record (commit 4440ac8) leaves every
-one of the 30 parts at 56.48 dBc or more after trim.
+and 11.9 uS at ss_hot, code 000000 raises Q's gain by 3.8 % at ss_hot, and mid-scale now costs
+0.38 dB of gain in both channels (0.33 to 0.45 dB over the corners). The same 30-sample run
+(commit 9f271c3) then finds codes 5 to 8 for sample 24, well inside the range, and trims its
+amplitude error to under 0.01 dB. Two samples still end below 50 dBc, 48.9 dBc (sample 24) and
+49.4 dBc (sample 27), because 0.41 and 0.36 deg of phase error are left, and an amplitude trim
+cannot remove phase. The random phase error at ss_hot is 0.19 deg (sigma), three times the plan's
+0.06 deg. It grows with the random amplitude error, as both come from the spread of the core
+output's resistance and pole, and we expect the load's output resistance (only 0.8 times R_L/2 at
+ss_hot) to be the largest part of it. A longer load that raises r_op would cut both, at the cost
+of bandwidth. The 30-sample ss_hot run is ``make trim-record CORNER=ss_hot``, outside CI, and its
+result is in the datasheet. The split by block later showed that the CMFB amplifier's offset, not
+the load, set both errors (entry "The random I/Q error at ss_hot: the CMFB amplifier, not the
+load"). On the second gain plan's circuit, with that amplifier sized for offset, the same record
+(commit 4440ac8) leaves every one of the 30 parts at 56.48 dBc or more after trim.
 
 Crossed corners: HD3 at ss_hot with low resistors
 -------------------------------------------------

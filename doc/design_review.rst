@@ -27,7 +27,7 @@ and from ``pytest``.
      - Pair is nfet_01v8_lvt, 260/0.35 um, sources at 0.38 V at tt. Tails nfet_01v8, 375/0.75
        um in 40 fingers (the second gain plan; first 500/1 um), mirrored from a vbn diode of
        the same L.
-     - hd3 at every corner: worst -46.39 dBc (ss_cold, 0 dB code). Least tail VDS - VDSAT over
+     - hd3 at every corner: worst -46.39 dBc (ss_cold, +12 dB code). Least tail VDS - VDSAT over
        the cycle 0.170 V at ss_cold and 0.138 V at ff_hot. First step (0 to +3 dB) at 100 MHz
        2.99 dB at ss_cold and 2.94 dB at ff_hot, and 2.77 to 3.20 dB for every step over 1 to
        200 MHz (step_band). ``signoff run signoff/iqvga.toml`` in CI, commit 4f2de90.
@@ -205,9 +205,11 @@ and from ``pytest``.
        amplifier's offset, not the load's own mismatch, made the error, so the amplifier is now
        sized for area (inputs 2/5 um, mirror 12/2 um).
      - irr over 30 samples at every corner: worst 50.05 dBc (ss_hot, sample 2), and the
-       project's row irr_margin (at least 38 dBc) is met by 12.0 dB. The split at ss_hot:
-       SPLIT_SUMMARY. CI run of commit 4f2de90 and ``make error-split CORNER=ss_hot`` at
-       commits d325767 (before) and 4f2de90 (after).
+       project's row irr_margin (at least 38 dBc) is met by 12.0 dB. The split at ss_hot, sigma
+       of amplitude and phase with every block's mismatch on: 0.084 to 0.094 dB and 0.164 to
+       0.207 deg before, 0.020 to 0.023 dB and 0.037 to 0.066 deg after. CI run of commit
+       4f2de90 and ``make error-split CORNER=ss_hot`` at commits d325767 (before) and 4f2de90
+       (after).
    * - F3
      - trim_sar registers trim[5:0], which takes the selected step's code only on a clock edge.
        A transmitter that stops the calibration clock and then changes the gain keeps the last
@@ -232,7 +234,9 @@ and from ``pytest``.
        6.64 to 10.99 mV (ss_hot) over the five corners without mismatch,
        CI run of commit 4f2de90. On the first circuit, with 10 kohm, it read 3.96 mV at tt,
        6.65 mV at ss_cold, 5.02 mV at ss_hot and 4.98 mV at ff_hot (commits 02d8b8c and
-       93ad944).
+       93ad944). The bench makes rising pin edges only (steps up). A falling edge (a step down)
+       fails the row, because the switched-pole capacitors' plates float while their pin is
+       high. It stands in ``signoff/pending`` with no bench yet.
    * - F5
      - ``make sim`` on a fresh clone with an empty HOME stops for the missing layout, and
        after it exits 1 on the missed function_step row before its table prints.

@@ -22,7 +22,7 @@ capacitors at each core output, switched in at the 0 dB and +3 dB codes, hold th
 flat as the high ones over the band. Body-tied lvt source followers in their own p-wells drive the
 mixer. One constant-gm bias on the pair's own device type serves both channels, and the output
 common-mode reference is vdd/4 plus the VGS of a replica follower. The pin buffer ramps the
-switch gates over 36 to 70 ns, so a gain change barely moves the output common mode. Each input
+switch gates over 36 to 70 ns, so a step up barely moves the output common mode. Each input
 carries a trim_dac, six binary-weighted res_high_po strings across the pins with pfet_01v8_lvt
 switches at their midpoints. I's is held at mid-scale and Q's takes trim[5:0].
 
@@ -65,7 +65,7 @@ Verilog-A channel model.
 | Whole circuit from power-up, image rejection | at least 35 dBc | 73.17 dBc | ss_hot | met |
 | Whole circuit, 5 samples a corner (function_mismatch, project row) | at least 35 dBc | 49.06 dBc | ss_hot, sample 2 | met |
 | Whole circuit, steps at 20 MHz (function_step, project row) | 2.5 to 3.5 dB | 2.887 to 3.172 dB | ss_cold, ff_hot | met |
-| Output common-mode excursion at a pin edge (gain_change_cm, project row) | at most 20 mV | 10.99 mV | ss_hot | met |
+| Output common-mode excursion at a rising pin edge (gain_change_cm, project row) | at most 20 mV | 10.99 mV | ss_hot | met on rising edges, failing on falling edges |
 | Output common mode | 0.3 to 0.7 V | 0.412 to 0.505 V | ss_hot, ff_cold | met |
 | Output common mode after the supply ramps (startup_cm, project row) | 0.3 to 0.7 V | 0.412 to 0.505 V | ss_hot, ff_cold | met |
 | CMFB phase margin | at least 60 deg | 72.51 deg | ff_cold | met |
