@@ -85,8 +85,8 @@ SIGNOFF PASS in the same run, its planted fault caught. The whole `.ci/run` took
 cores and 147 CPU-minutes. Outside CI, the trim search over 30 samples at ss_hot (`make
 trim-record CORNER=ss_hot`) leaves every part at 56.48 dBc or more, and the six crossed corners
 of `make crossed` hold every row of the short benches (HD3 -45.35 dBc at worst). The plan's own
-targets that the design does not meet, the parts not built yet (the power-down mode, the
-drawn load_cmfb and follower) and the open findings of the latest design review are in
+targets that the design does not meet, the parts not built yet (the power-down mode, and
+every cell but the gain array drawn) and the open findings of the latest design review are in
 `signoff/pending`, which CI prints.
 
 The gain array is drawn by `layout/gain_array.py` from the strings and loads that it reads in
