@@ -903,3 +903,15 @@ the switched poles add a pfet on each of g1 and g2. On the 10 kohm gate edge the
 read a common-mode excursion of 16.0 mV at ff_hot, at the edge of t4 (commit 0b64bbf), against
 the gain_change_cm row's 20 mV. The edge's resistor is now 20 kohm (tau about 24 ns at tt), and
 the excursion is 9.5 mV at ff_hot and 5.8 mV at ss_cold (commit e4e5556).
+
+A step down and the switched-pole plates
+----------------------------------------
+
+The excursion above is taken at rising pin edges, the only ones the function bench makes. At a
+falling edge, most of all at g2 and g1, the output common mode moves by several times as much and
+fails the gain_change_cm row. While a pin is high its pole's pfet is off, and the switch-side plates of its
+capacitors (pa and na behind xsap and xsan, pb and nb behind xsbp and xsbn) float wherever the
+MIM's charge leaves them. When the pfet turns on again, that charge lands on the core outputs. The
+planned fix is a weak keeper that holds each plate at vdd while its switch is off, with a bench
+that walks the codes down as well as up. Neither is built yet, and the falling edges stand in
+``signoff/pending``. No run of the project's own has measured them.
