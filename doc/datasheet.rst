@@ -375,7 +375,7 @@ Codes found over all samples and steps       26 to 37
 ==========================================  =============================================================
 
 The figures of the first six lines are from ``python3 sizing/trim_switch.py`` on commit 9f271c3
-(the DAC has not changed since, and the script prints the same on commit 92732fb). The gains at
+(the DAC has not changed since, and the script prints the same on commit 0d51bd4). The gains at
 the two end codes follow from its mid-scale and full-scale losses. The codes come from the trim
 search bench of the sign-off run. The code also moves Q's phase a little, since an off switch's
 gate and well hang on its string's midpoint. On the first, narrower DAC a scratch AC sweep of

@@ -908,10 +908,10 @@ A step down and the switched-pole plates
 ----------------------------------------
 
 The excursion above is taken at rising pin edges, the only ones the function bench makes. At a
-falling edge, most of all at g2 and g1, the output common mode moves by several times as much and
-fails the gain_change_cm row. While a pin is high its pole's pfet is off, and the switch-side plates of its
-capacitors (pa and na behind xsap and xsan, pb and nb behind xsbp and xsbn) float wherever the
-MIM's charge leaves them. When the pfet turns on again, that charge lands on the core outputs. The
+falling edge, most of all at g2 and g1, the output common mode moves by several times as much
+and fails the gain_change_cm row. While a pin is high its pole's pfet is off, and the switch-side
+plates of its capacitors (pa and na behind xsap and xsan, pb and nb behind xsbp and xsbn) float
+wherever the MIM's charge leaves them. When the pfet turns on again, that charge lands on the core outputs. The
 planned fix is a weak keeper that holds each plate at vdd while its switch is off, with a bench
 that walks the codes down as well as up. Neither is built yet, and the falling edges stand in
 ``signoff/pending``. No run of the project's own has measured them.
